@@ -1,0 +1,31 @@
+PYTHON := /usr/bin/python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := pulse linearity noise testmode power function stability startup rate supply
+CORNER ?= tt
+
+.PHONY: all table test pytest signoff deps clean
+
+all: table
+
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+	  (apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest)
+
+table: deps
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
+	done
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+.subckt csa in out pz vref ib vdd vddp vss
+
+Xcore in out vref ib vbc vddp vss csa_core
+
+* REFERENCE MIRRORS
+Xnref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA diode, unit of the folding source
+Xnp0 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA for vbp
+Xnp1 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA for vbpc
+
+* PMOS LOAD BIAS
+Xpb0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; unit of the load source
+Xpb1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6  ; quarter width sets the source's Vsd
+
+* CASCODE BIAS
+Xpc0 vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA into the stack
+Xcb1 vbc vbc ncs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; cascode density, body effect included
+Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; triode, sets the folding node level
+
+* CASCODE LOAD
+Xload n5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=7 as=7 pd=52 ps=52  ; 60 uA, six units
+Xlcas out vbpc n5 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=7 as=7 pd=52 ps=52  ; cascode
+Xloadr n5r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share
+Xlcasr vref vbpc n5r vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.5 ad=0.5 as=0.5 pd=4.3 ps=4.3
+
+* LOADS
+Xcl out vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  ; 3 pF, CSA loop compensation
+Xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF, replica loop and noise
+
+* FEEDBACK SCALE CURRENT
+Xmf0 nm1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8  ; about 0.5 uA
+Xmf1 nm1 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+Xmf2 nm2 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16  ; about 40 nA
+Xmf3 nm2 nm2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2
+Xmf4 vgf nm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20  ; scale current, about 0.5 nA
+Xmfr vgf vgf vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.5  ; Mf replica, source and well on vref
+
+* FEEDBACK
+Xcf out in sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; Cf1 = 1 pF
+Xmf in vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5  ; Mf1, well on its source so that it conducts at slow
+
+* N-FOLD COPIES
+Xcn1 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcn2 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcn3 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcn4 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcn5 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xmn1 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
+Xmn2 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
+Xmn3 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
+Xmn4 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
+Xmn5 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
+.ends csa

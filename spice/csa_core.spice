@@ -1,0 +1,63 @@
+.subckt csa_core in outn vref vbn vbc vddp vss
+
+* INPUT DEVICE
+* 40 units of 28 fingers x 15 um x 0.35 um, 5880 um2 of gate at 6.25 uA each.
+* The shaping time is fixed, so the weak-inversion optimum is the largest gate
+* area that the area limit allows at the largest current that keeps the device
+* in weak inversion (IC about 0.06 at 250 uA); L = 0.35 um keeps vin low enough
+* for the cascode load at fast and high enough for the opamp pairs at slow.
+Xin00 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin01 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin02 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin03 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin04 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin05 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin06 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin07 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin08 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin09 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin10 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin11 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin12 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin13 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin14 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin15 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin16 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin17 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin18 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin19 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin20 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin21 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin22 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin23 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin24 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin25 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin26 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin27 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin28 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin29 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin30 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin31 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin32 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin33 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin34 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin35 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin36 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin37 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin38 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+Xin39 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+
+* VREF REPLICA
+* One more unit at the same density, its drain held at the folding-node level by
+* a scaled folding source and cascode, and its gate tied to its own cascode output,
+* as the main amplifier sits at DC through Mf1.
+Xrep xr vref vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
+
+* FOLDING SOURCE
+Xfold x vbn vss vss sky130_fd_pr__nfet_01v8 w=124 l=4 nf=31 ad=36 as=36 pd=252 ps=252  ; 310 uA, long L for flicker
+Xfoldr xr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; one finger of the folding source
+
+* CASCODE
+Xcas outn vbc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=124 ps=124  ; 60 uA, fast folding pole
+Xcasr vref vbc xr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; cascode density
+.ends csa_core
