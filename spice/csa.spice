@@ -33,6 +33,9 @@ Xmf2 nm2 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16  ; about 40 nA
 Xmf3 nm2 nm2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2
 Xmf4 vgf nm2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20  ; scale current, about 0.5 nA
 Xmfr vgf vgf vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.5  ; Mf replica, source and well on vref
+* The Mf gates couple vgf up with v1 at power-up, and 0.5 nA takes tens of us to pull it back,
+* so the CSA stays unlocked. 2 pF to vss holds vgf low while the replica charges it up quickly.
+Xcgf vgf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  ; 2 pF
 
 * FEEDBACK
 Xcf out in sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; Cf1 = 1 pF

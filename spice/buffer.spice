@@ -1,0 +1,24 @@
+.subckt buffer in out ib vdd vss
+
+* BIAS
+Xnb ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2  ; 10 uA reference diode
+Xnp pb ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2  ; 10 uA into the PMOS diode
+Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2  ; PMOS reference, 10 uA
+Xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4  ; 20 uA, low Vdsat for the fast corner
+Xsrc out pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; 80 uA, sources the rising edge into 10 pF
+
+* INPUT PAIR
+Xin1 d1 out tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=44 ps=55  ; minimum length, so Vsg fits above vref at fast
+Xin2 d2 in tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=44 ps=55
+
+* MIRROR LOAD
+Xld1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1  ; 10 uA
+Xld2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+
+* OUTPUT STAGE
+Xdrv out d2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=43  ; eight times the load density for 80 uA
+
+* COMPENSATION
+Xrz d2 nz vss sky130_fd_pr__res_xhigh_po_0p69 l=1  ; about 3 kohm against 1/gm of the driver
+Xcc nz out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  ; 2 pF
+.ends buffer
