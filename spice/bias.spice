@@ -10,7 +10,7 @@ xp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.
 * START-UP
 * xs3 pulls vbp into vbn while vbn is low. Once the core conducts, xs2 holds
 * start below vbn, and the long xs1 leaves under 0.2 uA flowing at any corner.
-xs1 start vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up
+xs1 start vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.76 ps=1.76 $ weak pull-up; at W under 0.55 um and L over 8 um the ss model has a negative pclm
 xs2 start vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides xs1 by far once vbn is up
 xs3 vbp start vbn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector
 
