@@ -32,14 +32,14 @@ Xmf1 nm1 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
 Xmf2 nm2 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20  ; about 40 nA
 Xmf3 nm2 nm2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
 Xmf4 vgf nm2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20  ; scale current, 0.39 to 0.81 nA; narrower long devices fall in a bin whose ss pclm is negative
-Xmfr vgf vgf vref vref sky130_fd_pr__pfet_01v8 w=2 l=0.5  ; Mf replica, source and well on vref
+Xmfr vgf vgf vref vref sky130_fd_pr__pfet_01v8 w=4 l=1  ; Mf replica, source and well on vref
 * The Mf gates couple vgf up with v1 at power-up, and 0.5 nA takes tens of us to pull it back,
 * so the CSA stays unlocked. 2 pF to vss holds vgf low while the replica charges it up quickly.
 Xcgf vgf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  ; 2 pF
 
 * FEEDBACK
 Xcf out in sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; Cf1 = 1 pF
-Xmf in vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5  ; Mf1, well on its source so that it conducts at slow
+Xmf in vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1  ; Mf1, well on its source so that it conducts at slow
 
 * N-FOLD COPIES
 Xcn1 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -47,9 +47,9 @@ Xcn2 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xcn3 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xcn4 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xcn5 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xmn1 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
-Xmn2 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
-Xmn3 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
-Xmn4 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
-Xmn5 pz vgf out out sky130_fd_pr__pfet_01v8 w=2 l=0.5
+Xmn1 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
+Xmn2 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
+Xmn3 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
+Xmn4 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
+Xmn5 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
 .ends csa
