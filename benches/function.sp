@@ -17,7 +17,7 @@ Vss vss 0 0
 Cdet in vss 50p
 Idark in vss {idark}
 Vq in nq 0
-Iq nq vss pwl(0 0 40u 0 40.01u {qsig/30n} 40.03u {qsig/30n} 40.04u 0)
+Iq nq vss pwl(0 0 100u 0 100.01u {qsig/30n} 100.03u {qsig/30n} 100.04u 0)
 
 * TEST PORTS IDLE
 Rcal cal vss 50
@@ -28,7 +28,7 @@ Cload out vss 10p
 
 .control
 save v(out) v(vdd) i(vq)
-tran 10n 48u uic
+tran 10n 108u uic
 let out = v(out)
 let iin = i(vq)
 set wr_singlescale

@@ -41,6 +41,7 @@ let out = v(out)
 let iin = i(vq)
 wrdata noise_gain.txt out iin
 
+delete all
 noise v(out) Iq dec 20 10 100meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

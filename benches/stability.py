@@ -147,6 +147,7 @@ def deck(header, cells, parents, cdet):
         "Rtest test vss 1k",
         "Xch in cal test out vdd vddp vss channel",
         "Cload out vss 10p",
+        f".include {os.path.join(ROOT, 'benches', 'nodeset.inc')}",
         *control(LOOPS),
         ".end",
         "",
@@ -158,9 +159,10 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         directory = os.environ["SIGNOFF_DIR"]
-        cdet = os.environ["SIGNOFF_CDET"]
     except KeyError as missing:
         sys.exit(f"stability: {missing.args[0]} is not set")
+
+    cdet = os.environ.get("SIGNOFF_CDET", "50p")
 
     try:
         with open(netlist) as handle:
@@ -178,7 +180,7 @@ def main():
         sys.exit(f"stability: {error}")
 
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
+        handle.write("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset enable_noisy_r\n")
     with open(os.path.join(directory, "stability.sp"), "w") as handle:
         handle.write(deck(header, cells, parents, cdet))
 

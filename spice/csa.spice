@@ -1,6 +1,17 @@
 .subckt csa in out pz vref ib vdd vddp vss
 
-Xcore in out vref ib vbc vddp vss csa_core
+Xcore in out vref vbn vbcf vddp vss csa_core
+
+* BIAS FILTERS
+* The folding source mirrors the 10 uA reference up 31 times, and the load source six times,
+* so the reference's own noise would dominate the ENC. Both gates are fed through RC low-passes.
+Xrfn ib vbn vss sky130_fd_pr__res_xhigh_po_0p69 l=317  ; 1 Mohm
+Xcfn vbn vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF, corner 16 kHz
+Xrfp vbp vbpf vss sky130_fd_pr__res_xhigh_po_0p69 l=317  ; 1 Mohm
+Xcfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF to the load source
+* The cascode gate sets the replica's drain, and DIBL turns its noise into vref noise.
+Xrfc vbc vbcf vss sky130_fd_pr__res_xhigh_po_0p69 l=317  ; 1 Mohm
+Xcfc vbcf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF
 
 * REFERENCE MIRRORS
 Xnref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA diode, unit of the folding source
@@ -17,9 +28,9 @@ Xcb1 vbc vbc ncs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps
 Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; triode, sets the folding node level
 
 * CASCODE LOAD
-Xload n5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=7 as=7 pd=52 ps=52  ; 60 uA, six units
+Xload n5 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=7 as=7 pd=52 ps=52  ; 60 uA, six units
 Xlcas out vbpc n5 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=7 as=7 pd=52 ps=52  ; cascode
-Xloadr n5r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share
+Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share
 Xlcasr vref vbpc n5r vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.5 ad=0.5 as=0.5 pd=4.3 ps=4.3
 
 * LOADS
