@@ -3,13 +3,13 @@
 * BIAS
 Xnb ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2  ; 10 uA reference diode
 Xnp pb ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2  ; 10 uA into the PMOS diode
-Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2  ; PMOS reference, 10 uA
-Xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4  ; 20 uA, low Vdsat for the fast corner
-Xsrc out pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; 80 uA, sources the rising edge into 10 pF
+Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=44 ps=55  ; PMOS reference, 10 uA
+Xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; 20 uA near weak inversion, so its Vdsat fits above vref
+Xsrc out pb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.1 pd=330 ps=335  ; 80 uA, sources the rising edge into 10 pF
 
 * INPUT PAIR
-Xin1 d1 out tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=44 ps=55  ; minimum length, so Vsg fits above vref at fast
-Xin2 d2 in tail vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=44 ps=55
+Xin1 d1 out tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; minimum length, so Vsg fits above vref at fast
+Xin2 d2 in tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=85 ps=90
 
 * MIRROR LOAD
 Xld1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1  ; 10 uA
