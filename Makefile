@@ -1,9 +1,9 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := pulse linearity noise testmode power function stability startup rate supply
+BENCHES := pulse linearity noise testmode power function stability startup rate supply margins
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff deps clean
+.PHONY: all table test pytest signoff nodeset deps clean
 
 all: table
 
@@ -26,6 +26,10 @@ signoff: deps
 	done
 
 test: pytest signoff
+
+# Operating-point guesses for the benches, after a circuit change
+nodeset:
+	$(PYTHON) benches/make_nodeset.py
 
 clean:
 	rm -rf build
