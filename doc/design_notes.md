@@ -10,11 +10,11 @@ With the Mf1 well on vdd, the body effect left Mf1 and its replica unable to car
 
 ### vref offset from narrow replica devices
 
-The first replica load was one narrow device, and vref sat 12 mV to 15 mV away from the CSA input, against the 5 mV that the N-fold copies need. The replica load is now 0.95 um wide beside six 4 um units, tuned so that vref minus the input level is -0.45 mV, -0.75 mV and -0.58 mV at tt, slow and fast.
+The first replica load was one narrow device, and vref sat 12 mV to 15 mV away from the CSA input, against the 5 mV that the N-fold copies need. The replica load was made 0.95 um wide beside six 4 um units, which brought vref within 1 mV of the input. After the later changes to Mf and the bias filters the operating points in benches/nodeset.inc put vref 4.3 mV, 3.8 mV and 5.3 mV below the input at tt, slow and fast, so the fast corner is 0.3 mV over the plan's 5 mV. The return rows are still met (largest 0.07 % at fast), and the replica has not been retuned.
 
 ### Peaking time too long at the planned time constant
 
-With tau = 0.5 us the peaking time was 1.33 us at tt, because the CSA rise and the finite opamp bandwidth add to 2 tau. Every shaping time constant is now 0.36 us. See the attempts below.
+With tau = 0.5 us the peaking time was 1.33 us at tt, because the CSA rise and the finite opamp bandwidth add to 2 tau. The time constants went to 0.36 us and then 0.35 us (see the attempts below).
 
 ### Bias cell did not start at slow
 
@@ -54,7 +54,9 @@ The window is 0.75 us to 1.25 us. res_xhigh_po and cap_mim_m3_1 move together in
 |---|---|---|---|---|---|
 | 1 | tau = 0.5 us, opamp stand-ins | | 1.33 us | | pulse deck at tt only, before the opamps existed |
 | 2 | tau = 0.36 us, transistor opamps | 1.320 us | 1.029 us | 0.778 us | `signoff sim pulse` at each corner |
-| 3 | tau scaled by 0.97 to put fast at its bound | see below | | | |
+| 3 | every shaping resistance scaled by 0.97 (tau = 0.35 us) to put fast at its bound | 1.292 us | 1.007 us | 0.761 us | `signoff sim pulse` at each corner |
+
+The third attempt is kept. The ratio of slow to fast stays at 1.70, so no single time constant fits the window while the resistor and capacitor corners move together, and the row stays pending.
 
 ## Figures from single benches
 
