@@ -9,11 +9,11 @@ Xsrc out pb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.1 pd=3
 
 * INPUT PAIR
 Xin1 d1 out tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; minimum length, so Vsg fits above vref at fast
-Xin2 d2 in tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=85 ps=90
+Xin2 d2 in tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; matches Xin1
 
 * MIRROR LOAD
 Xld1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1  ; 10 uA
-Xld2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+Xld2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1  ; matches Xld1
 
 * OUTPUT STAGE
 Xdrv out d2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=43  ; eight times the load density for 80 uA

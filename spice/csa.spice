@@ -31,7 +31,7 @@ Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps
 Xload n5 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=7 as=7 pd=52 ps=52  ; 60 uA, six units
 Xlcas out vbpc n5 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=7 as=7 pd=52 ps=52  ; cascode
 Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share
-Xlcasr vref vbpc n5r vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.5 ad=0.5 as=0.5 pd=4.3 ps=4.3
+Xlcasr vref vbpc n5r vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.5 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica of the load cascode
 
 * LOADS
 Xcl out vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  ; 3 pF, CSA loop compensation
@@ -39,9 +39,9 @@ Xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF, replica loop and no
 
 * FEEDBACK SCALE CURRENT
 Xmf0 nm1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.9  ; about 0.5 uA
-Xmf1 nm1 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4
+Xmf1 nm1 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4  ; PMOS diode of the first step down
 Xmf2 nm2 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20  ; about 40 nA
-Xmf3 nm2 nm2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
+Xmf3 nm2 nm2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2  ; wide diode, so Xmf4 copies a small share
 Xmf4 vgf nm2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20  ; scale current, 0.39 to 0.81 nA; narrower long devices fall in a bin whose ss pclm is negative
 Xmfr vgf vgf vref vref sky130_fd_pr__pfet_01v8 w=4 l=1  ; Mf replica, source and well on vref
 * The Mf gates couple vgf up with v1 at power-up, and 0.5 nA takes tens of us to pull it back,
@@ -53,12 +53,12 @@ Xcf out in sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; Cf1 = 1 pF
 Xmf in vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1  ; Mf1, well on its source so that it conducts at slow
 
 * N-FOLD COPIES
-Xcn1 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcn1 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; copy of Cf1
 Xcn2 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xcn3 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xcn4 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xcn5 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xmn1 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
+Xmn1 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1  ; copy of Mf1
 Xmn2 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
 Xmn3 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
 Xmn4 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1

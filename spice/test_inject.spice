@@ -6,7 +6,7 @@ xcinj inj outer sky130_fd_pr__cap_mim_m3_1 w=12.35 l=19.85 $ top plate c0 on inj
 
 * TEST COMPLEMENT
 xinvn test_b test vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length, loads are gates only
-xinvp test_b test vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinvp test_b test vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS width for a balanced edge
 
 * TRANSMISSION GATE
 * Both halves are weak with cal near 0.94 V at slow, where the pair peaks at 1.8 kohm.
