@@ -24,6 +24,8 @@ signoff: deps
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
 
 test: pytest signoff
 
