@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Writes the channel's operating point at tt, slow and fast as .nodeset guesses for the benches."""
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "nodeset"
@@ -28,30 +29,13 @@ OUTPUTS = {
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset enable_noisy_r\n"
 
 
-def header(corner):
-    fet, res, cap, rescap, temp, vdd = CORNERS[corner]
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-    continuous = models / "continuous"
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for name in (f"parameters_fet_{fet}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
-                 "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {continuous / name}.spice")
-    lines.append(f".include {models / 'corners' / fet}.spice")
-    lines.append(f".include {models / 'corners' / fet / 'specialized_cells.spice'}")
-    lines.append(f".include {models / 'rescap' / f'res_{rescap}__cap_{rescap}.spice'}")
-    lines.append(f".include {models / 'rescap' / f'res_{rescap}__cap_{rescap}__lin.spice'}")
-    lines += [f".temp {temp}", f".param vdd={vdd}", f".param vddp={vdd}"]
-    return "\n".join(lines)
-
-
 def operating_point(corner):
     folder = WORK / corner
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     cells = "\n".join(f".include {ROOT / 'spice' / name}.spice" for name in LEAVES + PARENTS)
     deck = f"""* channel operating point at {corner}
-{header(corner)}
+{kit.header(*CORNERS[corner])}
 {cells}
 Vdd vdd 0 {{vdd}}
 Vddp vddp 0 {{vddp}}

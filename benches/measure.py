@@ -15,6 +15,10 @@ BASELINE_WINDOW = 0.5e-6
 DETECT_FRACTION = 2e-3  # of the largest pulse, so 1 fC is found beside 60 fC
 EDGE_FRACTION = 1e-2  # of the pulse's own peak, where its integral stops
 STEP_SLOPE_FRACTION = 2e-2  # of the steepest slope, where a supply or cal step ends
+SETTLED_START = 1e-6  # after a charge arrives, where the CSA output is taken as settled
+SETTLED_STOP = 4e-6
+SETTLED_MISFIT = 2e-2  # of the step, largest misfit of the settled line
+STEADY_CHARGES = 12
 
 Pulse = namedtuple("Pulse", "start end t0 charge")
 Response = namedtuple("Response", "baseline amplitude peak_time")
@@ -361,6 +365,78 @@ def measure_rate(directory):
     }
 
 
+def measure_steady(directory):
+    data = load(directory, "steady.txt", "out", "v1", "vdd", "iin")
+    time, out = data["time"], data["out"]
+    pulses = find_pulses(time, data["iin"])
+    if len(pulses) < STEADY_CHARGES:
+        raise MeasureError(f"found {len(pulses)} charge pulses, need at least {STEADY_CHARGES}")
+    starts = np.array([pulse.start for pulse in pulses])
+    period = float(np.mean(np.diff(starts)))
+    if np.max(np.abs(np.diff(starts) - period)) > 1e-2 * period:
+        raise MeasureError("charge pulses are not evenly spaced")
+    stop = starts[-1] + period
+    if stop > time[-1]:
+        raise MeasureError("record ends before the last period does")
+
+    responses = pulse_responses(time, out, pulses, NEGATIVE)
+    first, last = responses[0], responses[-1]
+    shift = mean_between(time, out, starts[-2], stop) - first.baseline
+    return {
+        "droop_pct": abs(last.amplitude - first.amplitude) / first.amplitude * 100,
+        "shift_mv": shift * 1e3,
+        "headroom_mv": float(np.min(data["vdd"] - data["v1"])) * 1e3,
+    }
+
+
+def overshoot(time, v1, pulse, stop):
+    """Largest excursion of v1 beyond its settled step level, in % of the step."""
+    settled_start, settled_stop = pulse.t0 + SETTLED_START, pulse.t0 + SETTLED_STOP
+    if settled_stop > stop:
+        raise MeasureError(f"v1 needs {SETTLED_STOP * 1e6:g} us after the step at {pulse.t0:g} s")
+    baseline = mean_between(time, v1, pulse.start - BASELINE_WINDOW, pulse.start)
+
+    # Mf1 discharges v1 slowly, so the settled level is a line fitted well
+    # after the step and carried back to the arrival.
+    window = (time >= settled_start) & (time <= settled_stop)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError("too few samples where v1 has settled")
+    slope, offset = np.polyfit(time[window] - pulse.t0, v1[window], 1)
+    level = slope * (time - pulse.t0) + offset
+    step = offset - baseline
+    if step <= 0:
+        raise MeasureError(f"v1 does not step up after t0 = {pulse.t0:g} s")
+    misfit = np.max(np.abs(v1[window] - level[window]))
+    if misfit > SETTLED_MISFIT * step:
+        raise MeasureError(f"v1 has not settled {SETTLED_START * 1e6:g} us after the step "
+                           f"(misfit {misfit / step * 100:.1f} % of the step)")
+
+    inside = np.flatnonzero((time >= pulse.t0) & (time <= settled_start))
+    excess = v1 - level
+    i = inside[int(np.argmax(excess[inside]))]
+    _, largest = vertex(time, excess, i)
+    return max(0.0, largest) / step * 100
+
+
+def measure_barestep(directory):
+    data = load(directory, "barestep.txt", "out", "v1", "iin")
+    time = data["time"]
+    pulses = find_pulses(time, data["iin"])
+    expect_count(pulses, 2)
+    responses = pulse_responses(time, data["out"], pulses, NEGATIVE)
+    small_gain, large_gain = [item.amplitude * 1e3 / (pulse.charge * 1e15)
+                              for pulse, item in zip(pulses, responses)]
+
+    # The small step must meet a quiet v1, since the large one leaves a slow discharge.
+    if pulses[0].charge >= pulses[1].charge:
+        raise MeasureError("the bare step needs the smaller charge first")
+    return {
+        "overshoot_pct": overshoot(time, data["v1"], pulses[0], pulses[1].start),
+        "gain_1fc_mv_fc": small_gain,
+        "gain_60fc_mv_fc": large_gain,
+    }
+
+
 def rms_noise(frequency, density):
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("noise spectrum needs at least two rising frequencies")
@@ -506,6 +582,8 @@ BENCHES = {
     "power": measure_power,
     "startup": measure_startup,
     "rate": measure_rate,
+    "steady": measure_steady,
+    "barestep": measure_barestep,
     "noise": measure_noise,
     "stability": measure_stability,
     "supply": measure_supply,

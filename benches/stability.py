@@ -5,7 +5,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARENTS = ["spice/csa.spice", "spice/pz_stage.spice", "spice/shaper.spice", "spice/channel.spice"]
+PARENTS = ["csa.spice", "pz_stage.spice", "shaper.spice", "channel.spice"]
+
+# A run outside signoff can point this at its own copy of the cells (a changed resistor length).
+SPICE = os.environ.get("CHANNEL_SPICE_DIR", os.path.join(ROOT, "spice"))
 
 
 class Loop:
@@ -169,7 +172,7 @@ def main():
             cells = handle.read()
         parents = ""
         for path in PARENTS:
-            with open(os.path.join(ROOT, path)) as handle:
+            with open(os.path.join(SPICE, path)) as handle:
                 parents += handle.read()
         for loop in LOOPS:
             if loop.subckt == "buffer":

@@ -4,19 +4,47 @@ Xcore in out vref vbn vbcf vddp vss csa_core
 
 * BIAS FILTERS
 * The folding source mirrors the 10 uA reference up 31 times, and the load source six times,
-* so the reference's own noise would dominate the ENC. Both gates are fed through RC low-passes.
-Xrfn ib vbn vss sky130_fd_pr__res_xhigh_po_0p69 l=317  ; 1 Mohm
-Xcfn vbn vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF, corner 16 kHz
-Xrfp vbp vbpf vss sky130_fd_pr__res_xhigh_po_0p69 l=317  ; 1 Mohm
-Xcfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF to the load source
+* so the reference's own noise would dominate the ENC. All three gates are fed through
+* 1 kHz low-passes, which the power-on bypass shorts while the supply comes up.
+Xrfn vbnd vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
+Xcfn vbn vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF, corner 1 kHz
+Xrfp vbp vbpf vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
+Xcfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF to the load source
 * The cascode gate sets the replica's drain, and DIBL turns its noise into vref noise.
-Xrfc vbc vbcf vss sky130_fd_pr__res_xhigh_po_0p69 l=317  ; 1 Mohm
-Xcfc vbcf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF
+Xrfc vbc vbcf vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
+Xcfc vbcf vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF
+
+* POWER-ON BYPASS
+* por is high for about 30 us after a fast supply ramp. It shorts the filter resistors and Cf1,
+* and holds vgf low, so that the replica charges vgf up from below once it is released.
+Xrpor vdd pora vss sky130_fd_pr__res_xhigh_po_0p35 l=543  ; 4 Mohm
+Xcpor pora vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF, 40 us
+Xpi1 por pora vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long, to limit the crossing current
+Xni1 por pora vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpi2 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gates only
+Xni2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* Transmission gates, as the filtered gates sit between 0.6 V and 1.2 V over the corners.
+Xswn vbnd porb vbn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; gates only, minimum length
+Xswnn vbnd por vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswp vbp porb vbpf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xswpn vbp por vbpf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswc vbc porb vbcf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xswcn vbc por vbcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswg vgf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4  ; long, its leakage stays far below the scale current at 70 C
+* Cf1 reset, since Mf1 alone charges 50 pF too slowly at slow. The NMOS half carries it
+* at slow, where the input sits too close to VDD for the PMOS half.
+Xswf out porb in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gates only
+Xswfn out por in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE MIRRORS
 Xnref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA diode, unit of the folding source
 Xnp0 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA for vbp
 Xnp1 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA for vbpc
+Xnp2 nfd ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA for the folding-source diode
+Xpfd nfd nfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; turns it round
+Xpfm vbnd nfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+Xnfd vbnd vbnd snfd vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; degenerated like one finger of the folding source
+Xrnfd snfd vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.6  ; 20.8 kohm
 
 * PMOS LOAD BIAS
 Xpb0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; unit of the load source
@@ -25,7 +53,7 @@ Xpb1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2
 * CASCODE BIAS
 Xpc0 vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA into the stack
 Xcb1 vbc vbc ncs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; cascode density, body effect included
-Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; triode, sets the folding node level
+Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; triode, sets the folding node level
 
 * CASCODE LOAD
 Xload n5 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=7 as=7 pd=52 ps=52  ; 60 uA, six units

@@ -351,6 +351,178 @@ def test_rate_record(tmp_path):
     assert figures["headroom_mv"] == pytest.approx(250, abs=1)
 
 
+# STEADY RATE
+
+def steady_record(tmp_path, amplitudes, period=20e-6, tail=2e-6, v1=None, vdd=None, polarity=-1):
+    starts = [2e-6 + period * k for k in range(len(amplitudes))]
+    time = time_grid(starts[-1] + period + tail, step=10e-9, starts=starts)
+    current = np.zeros_like(time)
+    out = np.full_like(time, 0.9)
+    for start, amplitude in zip(starts, amplitudes):
+        current += charge_pulse(time, start, 60e-15)
+        out += polarity * cr_rc2(time, arrival(start), amplitude)
+    columns = {"time": time, "out": out,
+               "v1": np.full_like(time, 1.1) if v1 is None else v1(time),
+               "vdd": np.full_like(time, 1.8) if vdd is None else vdd(time),
+               "iin": current}
+    return record(tmp_path, "steady.txt", columns)
+
+
+def pulse_area(amplitude, tau=TAU):
+    return amplitude * tau * math.e ** 2 / 2
+
+
+@pytest.mark.parametrize("first, last", [(0.6, 0.588), (0.588, 0.6)])
+def test_steady_droop_and_shift(tmp_path, first, last):
+    amplitudes = [first] + [0.6, 0.63, 0.6, 0.59, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6] + [last]
+    directory = steady_record(tmp_path, amplitudes)
+    figures = figures_of(run_script(directory, "steady"))
+    assert set(figures) == {"droop_pct", "shift_mv", "headroom_mv"}
+    assert figures["droop_pct"] == pytest.approx(abs(last - first) / first * 100, rel=1e-2)
+    shift = -(pulse_area(amplitudes[-2]) + pulse_area(last)) / 40e-6
+    assert figures["shift_mv"] == pytest.approx(shift * 1e3, rel=2e-3)
+
+
+def test_steady_headroom_at_the_closest_approach(tmp_path):
+    # The supply dips where v1 is low, so the least difference is at the v1 peak.
+    v1 = lambda time: 1.3 + 0.15 * np.exp(-((time - 150e-6) / 5e-6) ** 2)
+    vdd = lambda time: 1.8 - 0.1 * np.exp(-((time - 60e-6) / 5e-6) ** 2)
+    directory = steady_record(tmp_path, [0.6] * 12, v1=v1, vdd=vdd)
+    assert measure.measure_steady(directory)["headroom_mv"] == pytest.approx(350, abs=0.5)
+
+
+def test_steady_needs_twelve_charges(tmp_path):
+    directory = steady_record(tmp_path, [0.6] * 11)
+    result = run_script(directory, "steady")
+    assert result.returncode != 0
+    assert "need at least 12" in result.stderr
+
+
+def test_steady_uneven_spacing_fails(tmp_path):
+    starts = [2e-6 + 20e-6 * k for k in range(12)]
+    starts[5] += 3e-6
+    time = time_grid(starts[-1] + 22e-6, step=10e-9, starts=starts)
+    current = sum(charge_pulse(time, start, 60e-15) for start in starts)
+    out = 0.9 - sum(cr_rc2(time, arrival(start), 0.6) for start in starts)
+    directory = record(tmp_path, "steady.txt", {"time": time, "out": out, "v1": out, "vdd": out,
+                                                "iin": current})
+    with pytest.raises(measure.MeasureError, match="evenly spaced"):
+        measure.measure_steady(directory)
+
+
+def test_steady_record_shorter_than_last_period_fails(tmp_path):
+    directory = steady_record(tmp_path, [0.6] * 12, tail=-5e-6)
+    with pytest.raises(measure.MeasureError, match="last period"):
+        measure.measure_steady(directory)
+
+
+def test_steady_positive_output_fails(tmp_path):
+    directory = steady_record(tmp_path, [0.6] * 12, polarity=1)
+    assert run_script(directory, "steady").returncode != 0
+
+
+# BARE STEP
+
+def second_order_step(time, t0, step, zeta, frequency=3e6, decay=50e-6):
+    """Unit-gain step response of a second-order loop, discharged slowly after t0."""
+    x = np.clip(time - t0, 0, None)
+    omega = 2 * math.pi * frequency
+    if zeta < 1:
+        damped = omega * math.sqrt(1 - zeta ** 2)
+        shape = 1 - np.exp(-zeta * omega * x) * (np.cos(damped * x)
+                                                 + zeta * omega / damped * np.sin(damped * x))
+    else:
+        fast = omega * (zeta + math.sqrt(zeta ** 2 - 1))
+        slow = omega * (zeta - math.sqrt(zeta ** 2 - 1))
+        shape = 1 - (fast * np.exp(-slow * x) - slow * np.exp(-fast * x)) / (fast - slow)
+    return step * shape * np.exp(-x / decay)
+
+
+def peak_overshoot(zeta):
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
+def barestep_columns(charges_fc, zetas, gains, starts=(2e-6, 10e-6), stop=18e-6, csa_gain=1.0):
+    time = time_grid(stop, step=2e-9, starts=starts)
+    current = np.zeros_like(time)
+    out = np.full_like(time, 1.04)
+    v1 = np.full_like(time, 1.05)
+    for start, charge_fc, zeta, gain in zip(starts, charges_fc, zetas, gains):
+        current += charge_pulse(time, start, charge_fc * 1e-15)
+        out -= cr_rc2(time, arrival(start), gain * 1e-3 * charge_fc)
+        v1 += second_order_step(time, arrival(start), csa_gain * 1e-3 * charge_fc, zeta)
+    return {"time": time, "out": out, "v1": v1, "iin": current}
+
+
+@pytest.mark.parametrize("zetas, gains", [
+    ((0.46, 0.3), (10.3, 9.7)),
+    ((0.59, 0.3), (9.7, 10.3)),
+    ((0.3, 0.59), (10.0, 10.0)),
+])
+def test_barestep_overshoot_and_gains(tmp_path, zetas, gains):
+    directory = record(tmp_path, "barestep.txt", barestep_columns((1, 60), zetas, gains))
+    figures = figures_of(run_script(directory, "barestep"))
+    assert figures["overshoot_pct"] == pytest.approx(peak_overshoot(zetas[0]), rel=1e-2)
+    assert figures["gain_1fc_mv_fc"] == pytest.approx(gains[0], rel=2e-3)
+    assert figures["gain_60fc_mv_fc"] == pytest.approx(gains[1], rel=2e-3)
+
+
+def test_barestep_small_charge_after_large_fails(tmp_path):
+    # After 60 fC, v1 is still discharging, which would bend the settled level.
+    directory = record(tmp_path, "barestep.txt",
+                       barestep_columns((60, 1), (0.46, 0.46), (10, 10)))
+    with pytest.raises(measure.MeasureError, match="smaller charge first"):
+        measure.measure_barestep(directory)
+
+
+def test_forty_five_degree_loop_gives_23_percent():
+    zeta = 0.42
+    margin = math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4)
+                                                         - 2 * zeta ** 2)))
+    assert margin == pytest.approx(45, abs=0.1)
+    assert peak_overshoot(zeta) == pytest.approx(23.3, abs=0.1)
+
+
+def test_barestep_overdamped_has_no_overshoot(tmp_path):
+    directory = record(tmp_path, "barestep.txt",
+                       barestep_columns((1, 60), (1.5, 1.5), (10, 10)))
+    assert measure.measure_barestep(directory)["overshoot_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_barestep_falling_v1_fails(tmp_path):
+    directory = record(tmp_path, "barestep.txt",
+                       barestep_columns((1, 60), (0.46, 0.46), (10, 10), csa_gain=-1.0))
+    with pytest.raises(measure.MeasureError, match="does not step up"):
+        measure.measure_barestep(directory)
+
+
+def test_barestep_still_ringing_fails(tmp_path):
+    directory = record(tmp_path, "barestep.txt",
+                       barestep_columns((1, 60), (0.02, 0.46), (10, 10)))
+    result = run_script(directory, "barestep")
+    assert result.returncode != 0
+    assert "not settled" in result.stderr
+
+
+def test_barestep_short_record_fails(tmp_path):
+    directory = record(tmp_path, "barestep.txt",
+                       barestep_columns((1, 60), (0.46, 0.46), (10, 10), starts=(2e-6, 5e-6)))
+    with pytest.raises(measure.MeasureError, match="needs 4 us"):
+        measure.measure_barestep(directory)
+
+
+@pytest.mark.parametrize("bench", ["barestep", "steady"])
+def test_new_benches_reject_garbled_and_missing_files(tmp_path, bench):
+    result = run_script(tmp_path, bench)
+    assert result.returncode != 0
+    assert "missing file" in result.stderr
+    (tmp_path / f"{bench}.txt").write_text(" time            out\n 0.0 1.0\n 1.0e-9 abc\n")
+    result = run_script(tmp_path, bench)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "unparsable" in result.stderr
+
+
 # NOISE
 
 def test_noise_enc(tmp_path):

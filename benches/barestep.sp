@@ -1,0 +1,40 @@
+Bare-input step bench: 1 fC and 60 fC with no detector capacitance
+.include spice/csa.spice
+.include spice/pz_stage.spice
+.include spice/shaper.spice
+.include spice/channel.spice
+.include benches/nodeset.inc
+
+.param idark=10p
+.param q1=1f q2=60f
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vddp vddp 0 {vddp}
+Vss vss 0 0
+
+* BARE INPUT
+* No Cdet here, which gives the CSA loop its largest feedback factor.
+Idark in vss {idark}
+Vq in nq 0
+Iq nq vss pwl(0 0 2u 0 2.01u {q1/30n} 2.03u {q1/30n} 2.04u 0
++ 12u 0 12.01u {q2/30n} 12.03u {q2/30n} 12.04u 0)
+
+* TEST PORTS IDLE
+Rcal cal vss 50
+Rtest test vss 1k
+
+Xch in cal test out vdd vddp vss channel
+Cload out vss 10p
+
+.control
+save v(out) v(xch.v1) i(vq)
+tran 2n 20u
+let out = v(out)
+let v1 = v(xch.v1)
+let iin = i(vq)
+set wr_singlescale
+set wr_vecnames
+wrdata barestep.txt out v1 iin
+.endc
+.end
