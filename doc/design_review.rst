@@ -20,8 +20,8 @@ The plan of the channel was reviewed before design work, and a second review of 
    * - 2
      - With Mf1 saturated at 10 pA its scale current is below 1 pA, so a few charges a millisecond drive the CSA out of range and power-up takes milliseconds.
      - Serious
-     - Scale current of 0.39 nA to 0.81 nA from a replica whose source is vref. The operating points in benches/nodeset.inc put vref 3.8 mV, 4.3 mV and 5.3 mV below the CSA input at slow, tt and fast, against the plan's 5 mV.
-     - Rate bench (five 60 fC charges 10 us apart, no dark current and 10 pA) as the project rows rate_droop and rate_headroom. Run: met at every corner. The steady 50 kHz case is not yet run.
+     - Scale current of 0.39 nA to 0.81 nA from a replica whose source is vref. The operating points in benches/nodeset.inc put vref 3.4 mV to 4.4 mV below the CSA input, inside the plan's 5 mV.
+     - Rate bench (five 60 fC charges 10 us apart) and steady bench (60 fC every 20 us, twelve charges), each with no dark current and with 10 pA, as the project rows rate_droop, rate_headroom and steady_headroom. Run: met at every corner. The function bench shows the lock after power-up (51 us to 61 us), not charges 20 us and 1 ms after the ramp.
    * - 3
      - A PMOS input pair at vref has no headroom at fast.
      - Serious
@@ -35,8 +35,8 @@ The plan of the channel was reviewed before design work, and a second review of 
    * - 5
      - The bare-input CSA loop is faster than its folding pole.
      - Serious
-     - A 3 pF MIM load on v1 and 60 uA in the cascode branch.
-     - Stability bench with cdet of 0 and 50 pF at every corner. Run: at least 97 degrees. The 1 fC step on a bare input is not yet run.
+     - A 3 pF MIM load on v1 and 56 uA in the cascode branch at tt.
+     - Stability bench with cdet of 0 and 50 pF at every corner, and the barestep bench (1 fC on a bare input, project row barestep_overshoot). Run: at least 97 degrees and under 1 % overshoot.
    * - 6
      - vddp noise reaches the input at 50 fC per mV.
      - Serious
@@ -71,7 +71,7 @@ The plan of the channel was reviewed before design work, and a second review of 
      - The noise and power tables left out terms.
      - Minor
      - The tables were redone.
-     - Per-device .noise breakdown. Run by hand at tt at 300 kHz (see the design notes), not yet as a bench at 0 C and 70 C. It showed the bias noise, which was then filtered.
+     - Per-device .noise breakdown. Run by hand at tt over the band (see the design notes), not yet as a bench at 0 C and 70 C. It showed the bias and folding-source noise, which were then filtered and degenerated.
    * - 13
      - A finely fingered input array would slow every extracted run.
      - Minor
