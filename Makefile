@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse linearity noise testmode power function stability startup rate supply margins
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff nodeset deps clean
+.PHONY: all table test pytest signoff nodeset crossings deps clean
 
 all: table
 
@@ -32,6 +32,10 @@ test: pytest signoff
 # Operating-point guesses for the benches, after a circuit change
 nodeset:
 	$(PYTHON) benches/make_nodeset.py
+
+# Shortest benches at the crossings of the corner ranges, outside CI
+crossings: deps
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@ from collections import namedtuple
 from pathlib import Path
 
 import kit
+import make_nodeset
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "crossings"
@@ -119,7 +120,25 @@ def resolve(path, cells):
         return Path(path)
     if parts and parts[0] == "spice":
         return cells.joinpath(*parts[1:])
+    if len(parts) == 2 and parts[0] == "benches" and parts[1] in make_nodeset.OUTPUTS:
+        return cells.parent / parts[1]
     return ROOT / path
+
+
+# OPERATING-POINT GUESSES
+
+def write_guesses(crossing, cells):
+    """The benches' .nodeset files for this crossing, from its own operating point.
+
+    The committed guesses are picked by supply alone, so at a crossing they can
+    belong to another device corner, and the search then raises sqrt errors.
+    """
+    folder = WORK / crossing
+    try:
+        point = make_nodeset.operating_point(crossing, folder / "nodeset", corner_header(crossing, {}), cells)
+    except SystemExit as error:
+        raise RunError(f"{crossing}: no operating point for the guesses: {error}") from None
+    make_nodeset.write_single(folder, point)
 
 
 # RUN COMPOSITION
@@ -286,7 +305,8 @@ def run_one(crossing, bench, params, setup, rows):
     entry = setup["benches"][bench]
     header = corner_header(crossing, params)
     environment = {**setup["environment"], "SIGNOFF_DIR": str(folder),
-                   "SIGNOFF_TEMP": str(CROSSINGS[crossing].temp), "CHANNEL_SPICE_DIR": str(cells)}
+                   "SIGNOFF_TEMP": str(CROSSINGS[crossing].temp), "CHANNEL_SPICE_DIR": str(cells),
+                   "CHANNEL_NODESET": str(cells.parent / "nodeset.inc")}
     required = [row["figure"].split(".", 1)[1] for row in rows]
 
     # SIMULATION
@@ -295,21 +315,21 @@ def run_one(crossing, bench, params, setup, rows):
         title = f"{bench} at {crossing}: {describe(crossing)}"
         (folder / "run.sp").write_text(compose(deck, title, header, cells, params))
         done = run_logged(["ngspice", "-b", "run.sp"], folder, "run.log", cwd=folder)
-        if done.returncode != 0:
-            raise RunError(f"ngspice exited with {done.returncode}")
+        failure = f"ngspice exited with {done.returncode}"
     else:
         (folder / "header.spice").write_text(f"* {crossing} {label(bench, params)}\n{header}\n")
         environment |= {"SIGNOFF_HEADER": str(folder / "header.spice"),
                         "SIGNOFF_NETLIST": str(folder / "cells.spice")}
         environment |= {f"SIGNOFF_{name.upper()}": value for name, value in params.items()}
         done = run_logged(shlex.split(entry["command"]), folder, "command.log", env=environment)
-        if done.returncode != 0:
-            raise RunError(f"{entry['command']} failed: {last_line(done)}")
+        failure = f"{entry['command']} failed: {last_line(done)}"
 
     for log in sorted(folder.glob("*.log")):
         errors = error_lines(log.read_text())
         if errors:
             raise RunError(f"{log.name}: {errors[0]}")
+    if done.returncode != 0:
+        raise RunError(failure)
 
     # FIGURES
     if "command" in entry:
@@ -333,9 +353,10 @@ def run_case(crossing, bench, params, setup, all_rows):
     rows = applicable(all_rows, bench, params)
     try:
         figures = run_one(crossing, bench, params, setup, rows)
+        verdict = judge(rows, figures)
     except (RunError, OSError) as error:
         return Result(crossing, label(bench, params), {}, None, str(error))
-    return Result(crossing, label(bench, params), figures, judge(rows, figures), None)
+    return Result(crossing, label(bench, params), figures, verdict, None)
 
 
 def read_setup():
@@ -378,11 +399,13 @@ def main(argv=None):
     chosen = arguments.crossing or list(CROSSINGS)
 
     try:
+        (WORK / "table.md").unlink(missing_ok=True)
         setup = read_setup()
         rows = load_limits()
         for crossing in chosen:
             shutil.rmtree(WORK / crossing, ignore_errors=True)
-            copy_cells(WORK / crossing, CROSSINGS[crossing].poly_scale)
+            cells = copy_cells(WORK / crossing, CROSSINGS[crossing].poly_scale)
+            write_guesses(crossing, cells)
     except (RunError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ PARENTS = ["csa.spice", "pz_stage.spice", "shaper.spice", "channel.spice"]
 
 # A run outside signoff can point this at its own copy of the cells (a changed resistor length).
 SPICE = os.environ.get("CHANNEL_SPICE_DIR", os.path.join(ROOT, "spice"))
+NODESET = os.environ.get("CHANNEL_NODESET", os.path.join(ROOT, "benches", "nodeset.inc"))
 
 
 class Loop:
@@ -150,7 +151,7 @@ def deck(header, cells, parents, cdet):
         "Rtest test vss 1k",
         "Xch in cal test out vdd vddp vss channel",
         "Cload out vss 10p",
-        f".include {os.path.join(ROOT, 'benches', 'nodeset.inc')}",
+        f".include {NODESET}",
         *control(LOOPS),
         ".end",
         "",

@@ -69,7 +69,8 @@ def test_compose_run_deck():
     assert lines[:3] == ["* ramp at cold", "HEADER", ".include cells.spice"]
     assert "ramp case deck" not in text
     assert f".include {copy / 'bias.spice'}" in lines
-    assert f".include {ROOT / 'benches' / 'nodeset.inc'}" in lines
+    # The crossing's own operating-point guesses replace the committed ones.
+    assert f".include {copy.parent / 'nodeset.inc'}" in lines
     assert lines.index(".param tramp=1m") > lines.index(".param tramp=1u")
     assert lines[-1] == ".end"
     assert lines.count(".end") == 1

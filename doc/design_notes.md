@@ -74,6 +74,23 @@ The window is 0.75 us to 1.25 us. res_xhigh_po and cap_mim_m3_1 move together in
 
 The third attempt is kept. The ratio of slow to fast stays at 1.70, so no single time constant fits the window while the resistor and capacitor corners move together, and the row stays pending.
 
+## Crossings
+
+`make crossings` runs the whole-chain pulse bench, the bias start-up bench, the margins bench and the stability bench (bare and with 50 pF) at four crossings of the corner ranges, plus the slow and fast corners with the poly temperature coefficient applied by hand (every res_xhigh_po length times 1.0675 at 0 C and 0.8925 at 70 C, about -0.25 %/K). Each crossing gets operating-point guesses from its own operating point, because the committed guesses are chosen by supply alone. The first version used the committed guesses, and at ss with 1.9 V they belonged to the fast corner and four runs stopped on sqrt errors.
+
+The table below is from `make crossings` on the netlists of this commit. Every figure not listed met its limit.
+
+| crossing | gain | peaking | return | worst phase margin | thinnest margin |
+|---|---|---|---|---|---|
+| ss, 0 C, 1.9 V, typical passives | 9.62 mV/fC | 1.016 us | 0.027 % | 70.6 deg (buffer) | 28 mV (buffer tail) |
+| ff, 70 C, 1.7 V, typical passives | 9.58 mV/fC | 0.996 us | 0.069 % | 72.5 deg (buffer) | 123 mV (buffer tail) |
+| ss, 0 C, 1.7 V, low passives | 10.46 mV/fC | 0.793 us | 0.012 % | 66.1 deg (buffer) | 13 mV (buffer tail) |
+| ff, 70 C, 1.9 V, high passives | 8.74 mV/fC | 1.246 us | 0.059 % | 76.3 deg (buffer) | 118 mV (folding source) |
+| slow with the poly coefficient | 8.62 mV/fC | 1.380 us, missed | 0.055 % | 74.9 deg (buffer) | 25 mV (buffer tail) |
+| fast with the poly coefficient | 10.66 mV/fC | 0.683 us, missed | 0.091 % | 67.4 deg (buffer) | 128 mV (buffer tail) |
+
+The bias start-up met its rows at every crossing (0.66 us to 1.41 us, 7.3 uA to 15.4 uA). The two misses are the peaking-time spread that the pending list already carries. The buffer tail has only 13 mV of saturation margin with ss devices and low passives, which is the next thing to widen in the buffer.
+
 ## Figures from single benches
 
 - Stability, `signoff sim stability` at tt, slow and fast: CSA loop 97 to 100 degrees bare and with 50 pF, PZ stage 95 to 98, integrators 108 to 113, buffer 68 to 74.
