@@ -1,6 +1,6 @@
 PYTHON := /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := pulse linearity noise testmode power function stability startup rate supply margins
+BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins
 CORNER ?= tt
 
 .PHONY: all table test pytest signoff nodeset crossings deps clean
