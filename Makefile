@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff nodeset crossings deps clean
+.PHONY: all table test pytest signoff nodeset crossings plots deps clean
 
 all: table
 
@@ -36,6 +36,11 @@ nodeset:
 # Shortest benches at the crossings of the corner ranges, outside CI
 crossings: deps
 	$(PYTHON) benches/crossings.py
+
+# Datasheet plots, outside CI
+plots: deps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || apt-get install -y -qq python3-matplotlib
+	$(PYTHON) doc/make_plots.py
 
 clean:
 	rm -rf build

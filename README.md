@@ -16,37 +16,40 @@ The N-fold technique follows *Low-Power Amplifier for Readout Interface of Semic
 
 ## Results
 
-Every figure below comes from the whole run `signoff run signoff/channel.toml` on the netlists in spice/ of this commit, simulated as schematics with estimated wire loads. No figure is from an extracted layout or from the model, since neither exists yet. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
+Every figure below comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone, on the netlists in spice/ of this commit, simulated as schematics with estimated wire loads. No figure is from an extracted layout or from the model, since neither exists yet. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| ENC at 50 pF and 10 pA | at most 1500 e (extracted core) | 2308 e | 2380 e | 2209 e | missed, schematic only |
-| peaking time | 0.75 us to 1.25 us | 1.007 us | 1.291 us | 0.761 us | missed at slow |
-| charge gain | 8 to 12 mV/fC | 9.63 | 8.63 | 10.75 | met |
-| INL, 1 fC to 60 fC | at most 1 % | 0.061 % | 0.063 % | 0.264 % | met |
-| return 7 us after 60 fC | at most 1 % of peak | 0.006 % | 0.030 % | 0.070 % | met |
-| test-mode gain against detector gain | at most 3 % | 0.21 % | | | met |
-| idle power | at most 1.6 mW | 1.089 mW | | | met |
-| 20 fC through the whole channel from a supply ramp | 160 mV to 240 mV | 192.9 mV | 176.3 mV | 215.5 mV | met |
-| CSA loop phase margin, bare and 50 pF | at least 45 deg | 98 to 103 deg at every corner | | | met |
-| PZ stage, integrators, buffer phase margin | at least 45 deg | worst 68.5 deg (buffer, fast) | | | met |
+| ENC at 50 pF and 10 pA | at most 1500 e (extracted core) | 1230 e | 1221 e | 1258 e | met on the schematic, core not extracted yet |
+| peaking time | 0.75 us to 1.25 us | 1.009 us | 1.295 us | 0.762 us | missed at slow |
+| charge gain | 8 to 12 mV/fC | 9.61 | 8.61 | 10.73 | met |
+| INL, 1 fC to 60 fC | at most 1 % | 0.068 % | 0.074 % | 0.249 % | met |
+| return 7 us after 60 fC | at most 1 % of peak | 0.002 % | 0.017 % | 0.076 % | met |
+| test-mode gain against detector gain | at most 3 % | 0.09 % | | | met |
+| idle power | at most 1.6 mW | 1.116 mW | | | met |
+| 20 fC through the whole channel from a supply ramp | 160 mV to 240 mV | 192.3 mV | 172.2 mV | 214.8 mV | met |
+| CSA loop phase margin, bare and 50 pF | at least 45 deg | 97.9, 102.6 deg | 99.0, 101.4 deg | 97.7, 103.4 deg | met |
+| PZ stage, integrators, buffer phase margin | at least 45 deg | worst 71.2 deg | worst 74.4 deg | worst 68.5 deg | met (buffer is the worst) |
 | bias settling, ramps of 1 us and 1 ms | at most 20 us | 1.01 us | 1.34 us | 0.72 us | met |
 | reference current | 5 uA to 20 uA | 10.0 uA | 7.85 uA | 13.6 uA | met |
-| gain, return and INL over 8 mismatch samples at tt | as above | 9.37 to 9.88 mV/fC, at most 0.55 %, at most 0.09 % | | | met |
-| amplitude change over five 60 fC charges 10 us apart (project row) | at most 2 % | 0.55 % | 0.69 % | 1.89 % | met |
-| CSA headroom during those charges (project row) | at least 300 mV | 626 mV | 691 mV | 532 mV | met |
+| gain, return and INL over 8 mismatch samples at tt | as above | 9.39 to 9.80 mV/fC, at most 0.57 %, at most 0.10 % | | | met |
+| ENC stretch target | at most 900 e at tt | 1230 e | | | missed (a stretch row gates nothing) |
+| amplitude change over five 60 fC charges 10 us apart (project row) | at most 2 % | 0.61 % | 0.79 % | 1.80 % | met |
+| CSA headroom during those charges (project row) | at least 300 mV | 627 mV | 691 mV | 533 mV | met |
+| CSA headroom at a steady 50 kHz of 60 fC (project row) | at least 300 mV | 654 mV | 718 mV | 559 mV | met |
+| CSA overshoot for 1 fC on a bare input (project row) | at most 23 % | 0.34 % | 0.23 % | 0.48 % | met |
 
 Figures that no row holds, from `signoff sim signoff/channel.toml BENCH --corner tt` on the same netlists:
 
 | figure | value | bench |
 |---|---|---|
-| output charge per mV step on vddp | 52.8 fC | supply |
-| output charge per mV step on vdd | 0.04 fC | supply |
+| output charge per mV step on vddp | 52.9 fC | supply |
+| output charge per mV step on vdd | 0.05 fC | supply |
 | thinnest saturation margin of an opamp pair or tail | 65 mV at tt, 24 mV at slow, 135 mV at fast (buffer tail) | margins |
 
-Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. The unipolar shaper lowers the average output by the signal current times its DC gain, but between pulses the output returns to its resting level. No datasheet plots are committed yet.
+Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. The unipolar shaper lowers the average output by the signal current times its DC gain, but between pulses the output returns to its resting level. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges, and doc/design_notes.md keeps its table.
 
-What is not built yet, and each row that is not met, stands in signoff/pending with its reason: the drawn and extracted CSA core, the Python model, the discriminator, the eight-channel array with its pile-up logic and flow, and the four planted faults. doc/design_notes.md keeps the design failures and the three attempts on the peaking time, and doc/design_review.rst the review table.
+What is not built yet, and each row that is not met, stands in signoff/pending with its reason: the peaking time at slow, the drawn and extracted CSA core, the Python model, the discriminator, the eight-channel array with its pile-up logic and flow, and the four planted faults. doc/design_notes.md keeps the design failures and the three attempts on the peaking time, and doc/design_review.rst the review table.
 
 ## Using it
 
@@ -55,6 +58,8 @@ What is not built yet, and each row that is not met, stands in signoff/pending w
 | `make` | simulates every bench of the channel at tt (`CORNER=slow` or `fast` for another corner) and prints its figures |
 | `make test` | runs the project's own tests, then `signoff run` whole on each configuration in signoff/ |
 | `make nodeset` | rewrites the operating-point guesses in benches/ after a circuit change |
+| `make crossings` | runs the shortest benches at the crossings of the corner ranges, outside CI |
+| `make plots` | redraws the datasheet's plots in doc/ (needs python3-matplotlib) |
 
 Both `make` and `make test` install what they need from Debian's packages (python3-numpy, python3-pytest). They also need ngspice, the SKY130 kit under PDK_ROOT, and the sign-off command `signoff`, which the project does not ship. `signoff` judges every row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -63,7 +68,7 @@ Both `make` and `make test` install what they need from Debian's packages (pytho
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit per file: bias, csa_core, csa, pz_stage, shaper, opamp, buffer, test_inject, channel |
-| benches/ | ngspice decks named after their benches, the stability command, the measurement script and the operating-point guesses with their generator |
+| benches/ | ngspice decks named after their benches, the stability command, the measurement script, the operating-point guesses with their generator, and the crossings runner |
 | signoff/ | the configuration, its copy of the locked limits, and the pending list |
 | tests/ | unit tests of the measurement script and the resistor-noise check, with their inputs in tests/cases/ |
-| doc/ | design notes and the design review table |
+| doc/ | datasheet with its plots and their generator, design notes and the design review table |
