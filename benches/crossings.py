@@ -59,19 +59,9 @@ class RunError(Exception):
 
 # NETLIST COPIES
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def scale_poly(text, factor):
     """Netlist text with the l= of every res_xhigh_po instance times factor, and the count."""
-    lines = logical_lines(text)
+    lines = kit.logical_lines(text)
     count = 0
     for number, line in enumerate(lines):
         split = re.search(r"\s[$;]", line)

@@ -20,3 +20,14 @@ def header(fet, res, cap, rescap, temp, vdd):
     lines.append(f".include {models / 'rescap' / f'res_{rescap}__cap_{rescap}__lin.spice'}")
     lines += [f".temp {temp}", f".param vdd={vdd}", f".param vddp={vdd}"]
     return "\n".join(lines)
+
+
+def logical_lines(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines

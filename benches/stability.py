@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+import kit
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARENTS = ["csa.spice", "pz_stage.spice", "shaper.spice", "channel.spice"]
 
@@ -65,16 +67,6 @@ class BreakError(Exception):
     pass
 
 
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def subckt_span(lines, name):
     start = None
     for number, line in enumerate(lines):
@@ -89,7 +81,7 @@ def subckt_span(lines, name):
 
 
 def insert_break(text, loop):
-    lines = logical_lines(text)
+    lines = kit.logical_lines(text)
     start, end = subckt_span(lines, loop.subckt)
     moved = 0
     for number in range(start + 1, end):
