@@ -8,8 +8,8 @@ Xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=12.3 pd=
 Xsrc out pb vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.1 pd=330 ps=335  ; 80 uA, sources the rising edge into 10 pF
 
 * INPUT PAIR
-Xin1 d1 out tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; minimum length, so Vsg fits above vref at fast
-Xin2 d2 in tail vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; matches Xin1
+Xin1 d1 out tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; minimum length and well on the tail, so Vsg fits above vref at fast
+Xin2 d2 in tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.3 pd=85 ps=90  ; matches Xin1
 
 * MIRROR LOAD
 Xld1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1  ; 10 uA
