@@ -26,7 +26,7 @@ The plan of the channel was reviewed before design work, and a second review of 
      - A PMOS input pair at vref has no headroom at fast.
      - Serious
      - NMOS pairs in the PZ stage and integrators, and a minimum-length PMOS pair in the buffer.
-     - Margins bench printing Vds minus Vdsat of every opamp pair and tail. Run at tt, slow, fast and the crossings. It found the buffer tail in triode, which was then fixed. Every margin is now positive, the thinnest 13 mV (buffer tail, ss devices with low passives).
+     - Margins bench printing Vds minus Vdsat of every opamp pair and tail. Run at tt, slow, fast and the crossings. It found the buffer tail in triode, which was then fixed. Every margin is now positive, the thinnest 34 mV (buffer tail, ss devices with low passives).
    * - 4
      - res_xhigh_po is noiseless in ngspice's .noise by default.
      - Serious

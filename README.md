@@ -45,7 +45,7 @@ Figures that no row holds, from `signoff sim signoff/channel.toml BENCH --corner
 |---|---|---|
 | output charge per mV step on vddp | 52.9 fC | supply |
 | output charge per mV step on vdd | 0.05 fC | supply |
-| thinnest saturation margin of an opamp pair or tail | 65 mV at tt, 24 mV at slow, 135 mV at fast (buffer tail) | margins |
+| thinnest saturation margin of an opamp pair or tail | 97 mV at tt, 45 mV at slow, 182 mV at fast (buffer tail) | margins |
 
 Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. The unipolar shaper lowers the average output by the signal current times its DC gain, but between pulses the output returns to its resting level. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges, and doc/design_notes.md keeps its table.
 

@@ -82,16 +82,17 @@ The table below is from `make crossings` on the netlists of this commit. Every f
 
 | crossing | gain | peaking | return | worst phase margin | thinnest margin |
 |---|---|---|---|---|---|
-| ss, 0 C, 1.9 V, typical passives | 9.62 mV/fC | 1.016 us | 0.027 % | 70.6 deg (buffer) | 28 mV (buffer tail) |
-| ff, 70 C, 1.7 V, typical passives | 9.58 mV/fC | 0.996 us | 0.069 % | 72.5 deg (buffer) | 123 mV (buffer tail) |
-| ss, 0 C, 1.7 V, low passives | 10.46 mV/fC | 0.793 us | 0.012 % | 66.1 deg (buffer) | 13 mV (buffer tail) |
-| ff, 70 C, 1.9 V, high passives | 8.74 mV/fC | 1.246 us | 0.059 % | 76.3 deg (buffer) | 118 mV (folding source) |
-| slow with the poly coefficient | 8.62 mV/fC | 1.380 us, missed | 0.055 % | 74.9 deg (buffer) | 25 mV (buffer tail) |
-| fast with the poly coefficient | 10.66 mV/fC | 0.683 us, missed | 0.091 % | 67.4 deg (buffer) | 128 mV (buffer tail) |
+| ss, 0 C, 1.9 V, typical passives | 9.62 mV/fC | 1.016 us | 0.027 % | 70.4 deg (buffer) | 51 mV (buffer tail) |
+| ff, 70 C, 1.7 V, typical passives | 9.57 mV/fC | 0.996 us | 0.069 % | 72.7 deg (buffer) | 136 mV (folding source) |
+| ss, 0 C, 1.7 V, low passives | 10.45 mV/fC | 0.793 us | 0.012 % | 65.8 deg (buffer) | 34 mV (buffer tail) |
+| ff, 70 C, 1.9 V, high passives | 8.74 mV/fC | 1.246 us | 0.059 % | 76.4 deg (buffer) | 118 mV (folding source) |
+| slow with the poly coefficient | 8.61 mV/fC | 1.381 us, missed | 0.054 % | 74.7 deg (buffer) | 47 mV (buffer tail) |
+| fast with the poly coefficient | 10.65 mV/fC | 0.683 us, missed | 0.091 % | 67.6 deg (buffer) | 174 mV (buffer tail) |
 
-The bias start-up met its rows at every crossing (0.66 us to 1.41 us, 7.3 uA to 15.4 uA). The two misses are the peaking-time spread that the pending list already carries. The buffer tail has only 13 mV of saturation margin with ss devices and low passives, which is the next thing to widen in the buffer.
+The bias start-up met its rows at every crossing (0.66 us to 1.41 us, 7.3 uA to 15.4 uA). The two misses are the peaking-time spread that the pending list already carries. The first run of the crossings left the buffer tail only 13 mV of saturation margin with ss devices and low passives. The buffer pair's wells were then moved from vdd to the tail, which removes the pair's body effect and gives the 34 mV above.
 
 ## Figures from single benches
 
-- Stability, `signoff sim stability` at tt, slow and fast: CSA loop 97 to 100 degrees bare and with 50 pF, PZ stage 95 to 98, integrators 108 to 113, buffer 68 to 74.
-- Operating-point margins, `signoff sim margins` at tt, slow and fast: the thinnest is the buffer tail at slow, 24 mV. Every opamp pair and tail has at least 100 mV.
+- Stability, from the whole run in the README: CSA loop 97.7 to 103.4 degrees bare and with 50 pF, PZ stage 94.5 to 97.5, integrators 107.8 to 112.7, buffer 68.5 to 74.4.
+- Operating-point margins, `signoff sim margins` at tt, slow and fast: the thinnest is the buffer tail, 97 mV, 45 mV and 182 mV. Every opamp pair and tail of the PZ stage and integrators has at least 100 mV at these corners.
+- After the later CSA changes, the peaking time of the third attempt reads 1.295 us, 1.009 us and 0.762 us at slow, tt and fast in the whole run.
