@@ -35,7 +35,7 @@ The plan of the channel was reviewed before design work, and a second review of 
    * - 5
      - The bare-input CSA loop is faster than its folding pole.
      - Serious
-     - A 3 pF MIM load on v1 and 56 uA in the cascode branch at tt. It follows the bias current, so slow has 43 uA, and the bare-input loop still has 99 degrees there.
+     - A 3 pF MIM load on v1, and eight load units, so the cascode branch carries 58 uA, 74 uA and 102 uA at slow, tt and fast.
      - Stability bench with cdet of 0 and 50 pF at every corner, and the barestep bench (1 fC on a bare input, project row barestep_overshoot). Run: at least 97 degrees and under 1 % overshoot.
    * - 6
      - vddp noise reaches the input at 50 fC per mV.

@@ -3,7 +3,7 @@
 Xcore in out vref vbn vbcf vddp vss csa_core
 
 * BIAS FILTERS
-* The folding source mirrors the 10 uA reference up 31 times, and the load source six times,
+* The folding source mirrors the 10 uA reference up 33 times, and the load source eight times,
 * so the reference's own noise would dominate the ENC. All three gates are fed through
 * 1 kHz low-passes, which the power-on bypass shorts while the supply comes up.
 Xrfn vbnd vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
@@ -56,8 +56,8 @@ Xcb1 vbc vbc ncs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps
 Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; triode, sets the folding node level
 
 * CASCODE LOAD
-Xload n5 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=7 as=7 pd=52 ps=52  ; 60 uA, six units
-Xlcas out vbpc n5 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6 ad=7 as=7 pd=52 ps=52  ; cascode
+Xload n5 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=43  ; 74 uA, eight units, so the cascode branch keeps 50 uA at slow
+Xlcas out vbpc n5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=43  ; cascode
 Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share
 Xlcasr vref vbpc n5r vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.5 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica of the load cascode
 

@@ -56,10 +56,10 @@ Xrep xr vref vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=12
 * FOLDING SOURCE
 * Degeneration keeps the source's own noise near 4kT/R, a third of the input device's,
 * where the bare device gave several times the input device's noise.
-Xfold x vbn sf vss sky130_fd_pr__nfet_01v8 w=124 l=4 nf=31 ad=36 as=36 pd=252 ps=252  ; 310 uA, long L for flicker
-Xrsf sf vss vss sky130_fd_pr__res_xhigh_po_5p73 l=1.8  ; 670 ohm, 0.2 V drop
+Xfold x vbn sf vss sky130_fd_pr__nfet_01v8 w=132 l=4 nf=33 ad=38.3 as=38.3 pd=268 ps=268  ; 320 uA, long L for flicker
+Xrsf sf vss vss sky130_fd_pr__res_xhigh_po_5p73 l=1.69  ; 630 ohm, 0.2 V drop
 Xfoldr xr vbn sfr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; one finger of the folding source
-Xrsfr sfr vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.6  ; 31 times Xrsf
+Xrsfr sfr vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.6  ; 33 times Xrsf
 
 * CASCODE
 Xcas outn vbc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=124 ps=124  ; 60 uA, fast folding pole

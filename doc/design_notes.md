@@ -52,6 +52,10 @@ In step 2 the slow filters left vref overshooting while the gates came up, and v
 
 After step 4 above, one pulse mismatch sample at tt started its transient with a 12 mV jolt of v1 and a moving output, so the 10 fC pulse could not be measured. The input is held by devices that carry picoamperes to nanoamperes, and the default reltol of 1e-3 accepted an operating point that was not an equilibrium. `option reltol=1e-4` in the start-up lines of the configuration fixed it, and the pulse bench takes about the same time.
 
+### Cascode branch under 50 uA at slow
+
+The cascode branch follows the bias current, and with six load units it carried 56 uA at tt but 43 uA at slow, below the 50 uA that keeps the folding pole clear of the bare-input crossover. The load now has eight units and the folding source 33 fingers, which gives 74 uA, 58 uA and 102 uA in the cascode branch at tt, slow and fast and keeps the input branch near 246 uA at tt. The ENC rose from 1,230 e to 1,289 e at tt (`signoff sim noise tt`), because the load and the folding source carry more current.
+
 ### Buffer tail in triode
 
 The margins bench showed the buffer's tail 32 mV into triode at tt and 56 mV at slow, with only VDD - vref for Vsg and tail. The tail, its reference and the output source are now four times wider and the pair twice as wide, which leaves 65 mV, 24 mV and 135 mV at tt, slow and fast.
