@@ -86,12 +86,12 @@ The table below is from `make crossings` on the netlists of this commit. Every f
 
 | crossing | gain | peaking | return | worst phase margin | thinnest margin |
 |---|---|---|---|---|---|
-| ss, 0 C, 1.9 V, typical passives | 9.62 mV/fC | 1.016 us | 0.027 % | 70.4 deg (buffer) | 51 mV (buffer tail) |
-| ff, 70 C, 1.7 V, typical passives | 9.57 mV/fC | 0.996 us | 0.069 % | 72.7 deg (buffer) | 136 mV (folding source) |
-| ss, 0 C, 1.7 V, low passives | 10.45 mV/fC | 0.793 us | 0.012 % | 65.8 deg (buffer) | 34 mV (buffer tail) |
-| ff, 70 C, 1.9 V, high passives | 8.74 mV/fC | 1.246 us | 0.059 % | 76.4 deg (buffer) | 118 mV (folding source) |
-| slow with the poly coefficient | 8.61 mV/fC | 1.381 us, missed | 0.054 % | 74.7 deg (buffer) | 47 mV (buffer tail) |
-| fast with the poly coefficient | 10.65 mV/fC | 0.683 us, missed | 0.091 % | 67.6 deg (buffer) | 174 mV (buffer tail) |
+| ss, 0 C, 1.9 V, typical passives | 9.62 mV/fC | 1.012 us | 0.023 % | 70.4 deg (buffer) | 51 mV (buffer tail) |
+| ff, 70 C, 1.7 V, typical passives | 9.56 mV/fC | 0.992 us | 0.086 % | 72.7 deg (buffer) | 122 mV (folding source) |
+| ss, 0 C, 1.7 V, low passives | 10.44 mV/fC | 0.789 us | 0.019 % | 65.8 deg (buffer) | 34 mV (buffer tail) |
+| ff, 70 C, 1.9 V, high passives | 8.73 mV/fC | 1.242 us | 0.072 % | 76.4 deg (buffer) | 105 mV (folding source) |
+| slow with the poly coefficient | 8.61 mV/fC | 1.376 us, missed | 0.059 % | 74.7 deg (buffer) | 47 mV (buffer tail) |
+| fast with the poly coefficient | 10.62 mV/fC | 0.680 us, missed | 0.124 % | 67.6 deg (buffer) | 174 mV (buffer tail) |
 
 The bias start-up met its rows at every crossing (0.66 us to 1.41 us, 7.3 uA to 15.4 uA). The two misses are the peaking-time spread that the pending list already carries. The first run of the crossings left the buffer tail only 13 mV of saturation margin with ss devices and low passives. The buffer pair's wells were then moved from vdd to the tail, which removes the pair's body effect and gives the 34 mV above.
 
