@@ -20,7 +20,7 @@ The plan of the channel was reviewed before design work, and a second review of 
    * - 2
      - With Mf1 saturated at 10 pA its scale current is below 1 pA, so a few charges a millisecond drive the CSA out of range and power-up takes milliseconds.
      - Serious
-     - Scale current of 0.39 nA to 0.81 nA from a replica whose source is vref. The operating points in benches/nodeset.inc put vref 3.4 mV to 4.4 mV below the CSA input, inside the plan's 5 mV.
+     - Scale current of 0.39 nA to 0.81 nA from a replica whose source is vref. The channel's operating points put vref 2.6 mV to 3.6 mV below the CSA input, inside the plan's 5 mV.
      - Rate bench (five 60 fC charges 10 us apart) and steady bench (60 fC every 20 us, twelve charges), each with no dark current and with 10 pA, as the project rows rate_droop, rate_headroom and steady_headroom. Run: met at every corner. The function bench shows the lock after power-up (51 us to 61 us), not charges 20 us and 1 ms after the ramp.
    * - 3
      - A PMOS input pair at vref has no headroom at fast.

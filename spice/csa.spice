@@ -4,12 +4,14 @@ Xcore in out vref vbn vbcf vddp vss csa_core
 
 * BIAS FILTERS
 * The folding source mirrors the 10 uA reference up 33 times, and the load source eight times,
-* so the reference's own noise would dominate the ENC. All three gates are fed through
+* so the reference's own noise would dominate the ENC. All four gates are fed through
 * 1 kHz low-passes, which the power-on bypass shorts while the supply comes up.
 Xrfn vbnd vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
 Xcfn vbn vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF, corner 1 kHz
 Xrfp vbp vbpf vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
 Xcfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF to the load source
+Xrfq vbpc vbpcf vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
+Xcfq vbpcf vdd sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF to the load cascode
 * The cascode gate sets the replica's drain, and DIBL turns its noise into vref noise.
 Xrfc vbc vbcf vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
 Xcfc vbcf vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF
@@ -30,6 +32,8 @@ Xswp vbp porb vbpf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 Xswpn vbp por vbpf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xswc vbc porb vbcf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xswcn vbc por vbcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswq vbpc porb vbpcf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xswqn vbpc por vbpcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xswg vgf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4  ; long, its leakage stays far below the scale current at 70 C
 * Cf1 reset, since Mf1 alone charges 50 pF too slowly at slow. The NMOS half carries it
 * at slow, where the input sits too close to VDD for the PMOS half.
@@ -57,9 +61,9 @@ Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps
 
 * CASCODE LOAD
 Xload n5 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=43  ; 74 uA, eight units, so the cascode branch keeps 50 uA at slow
-Xlcas out vbpc n5 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=43  ; cascode
-Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.95 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share
-Xlcasr vref vbpc n5r vdd sky130_fd_pr__pfet_01v8 w=0.95 l=0.5 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica of the load cascode
+Xlcas out vbpcf n5 vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.86 pd=68.6 ps=73  ; cascode, long for output resistance
+Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share, tuned for vref 3 mV below the input
+Xlcasr vref vbpcf n5r vdd sky130_fd_pr__pfet_01v8 w=2.1 l=1 ad=0.55 as=0.55 pd=4.5 ps=4.5  ; replica of the load cascode
 
 * LOADS
 Xcl out vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  ; 3 pF, CSA loop compensation

@@ -10,7 +10,7 @@ With the Mf1 well on vdd, the body effect left Mf1 and its replica unable to car
 
 ### vref offset from narrow replica devices
 
-The first replica load was one narrow device, and vref sat 12 mV to 15 mV away from the CSA input, against the 5 mV that the N-fold copies need. The replica load was made 0.95 um wide beside six 4 um units, which brought vref within 1 mV of the input. After the later changes to Mf, the folding source and the bias filters, the operating points in benches/nodeset.inc put vref 3.7 mV, 3.4 mV and 4.4 mV below the input at tt, slow and fast, inside the plan's 5 mV. The replica has not been retuned.
+The first replica load was one narrow device, and vref sat 12 mV to 15 mV away from the CSA input, against the 5 mV that the N-fold copies need. The replica load was made 0.95 um wide beside six 4 um units, which brought vref within 1 mV of the input. After the later changes it was retuned with the load cascode (see below), and vref now sits 3.1 mV, 2.6 mV and 3.6 mV below the input at tt, slow and fast, inside the plan's 5 mV.
 
 ### Peaking time too long at the planned time constant
 
@@ -55,6 +55,8 @@ After step 4 above, one pulse mismatch sample at tt started its transient with a
 ### Cascode branch under 50 uA at slow
 
 The cascode branch follows the bias current, and with six load units it carried 56 uA at tt but 43 uA at slow, below the 50 uA that keeps the folding pole clear of the bare-input crossover. The load now has eight units and the folding source 33 fingers, which gives 74 uA, 58 uA and 102 uA in the cascode branch at tt, slow and fast and keeps the input branch near 246 uA at tt. The ENC rose from 1,230 e to 1,289 e at tt (`signoff sim noise tt`), because the load and the folding source carry more current.
+
+The whole run then missed the project row rate_droop at fast (2.49 % against 2 %). The CSA output step for 60 fC fell from 56.4 mV to 52.9 mV over the five charges, as v1 rose to 1.31 V and the larger currents lowered the output resistance. The load cascode is now 1 um long (64 um wide), which gave 1.58 % at fast. The longer cascode raised the ENC to 1,386 e, because its gate (vbpc) was the one bias gate left unfiltered, so vbpc got the same 1 kHz filter and bypass as the other three gates, which gave 1,193 e. The replica's load and cascode follow the new cascode length (1.05 um and 2.1 um wide), which leaves vref 2.6 mV to 3.6 mV below the input. The droop depends on that offset (1.58 % at 5 mV, 1.78 % at 3 mV, 1.87 % at -1.3 mV, at fast), because the copies' drain voltage sets their share of the discharge.
 
 ### Buffer tail in triode
 
