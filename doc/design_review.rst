@@ -16,7 +16,7 @@ The plan of the channel was reviewed before design work, and a second review of 
      - A plain kit R C spans 1.72 in peaking time over the corners against the window's 1.67, so the slow or the fast end misses.
      - Serious
      - The plan's triode segments were dropped (case 14). Tau was set to 0.35 us so that both ends are as close to the window as the spread allows. Slow still misses and is listed as pending with three recorded attempts.
-     - Pulse bench at tt, slow and fast, and at the crossings with the poly temperature coefficient applied by hand (make crossings). Run: 1.30 us at slow, and 1.38 us and 0.68 us with the coefficient.
+     - Pulse bench at tt, slow and fast, and at the crossings with the poly temperature coefficient applied by hand (make crossings). Run: 1.29 us at slow, and 1.38 us and 0.68 us with the coefficient.
    * - 2
      - With Mf1 saturated at 10 pA its scale current is below 1 pA, so a few charges a millisecond drive the CSA out of range and power-up takes milliseconds.
      - Serious
@@ -26,7 +26,7 @@ The plan of the channel was reviewed before design work, and a second review of 
      - A PMOS input pair at vref has no headroom at fast.
      - Serious
      - NMOS pairs in the PZ stage and integrators, and a minimum-length PMOS pair in the buffer.
-     - Margins bench printing Vds minus Vdsat of every opamp pair and tail. Run at tt, slow, fast and the crossings. It found the buffer tail in triode, which was then fixed. Every margin is now positive, the thinnest 34 mV (buffer tail, ss devices with low passives).
+     - Margins bench printing Vds minus Vdsat of every opamp pair and tail. Run at tt, slow, fast and the crossings. It found the buffer tail in triode, which was then fixed. Every margin is now positive, the thinnest 33 mV (buffer tail, ss devices with low passives).
    * - 4
      - res_xhigh_po is noiseless in ngspice's .noise by default.
      - Serious

@@ -20,32 +20,32 @@ Every figure below comes from the whole run `signoff run signoff/channel.toml` t
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| ENC at 50 pF and 10 pA | at most 1500 e (extracted core) | 1230 e | 1221 e | 1258 e | met on the schematic, core not extracted yet |
-| peaking time | 0.75 us to 1.25 us | 1.009 us | 1.295 us | 0.762 us | missed at slow |
-| charge gain | 8 to 12 mV/fC | 9.61 | 8.61 | 10.73 | met |
-| INL, 1 fC to 60 fC | at most 1 % | 0.068 % | 0.074 % | 0.249 % | met |
-| return 7 us after 60 fC | at most 1 % of peak | 0.002 % | 0.017 % | 0.076 % | met |
-| test-mode gain against detector gain | at most 3 % | 0.09 % | | | met |
-| idle power | at most 1.6 mW | 1.116 mW | | | met |
-| 20 fC through the whole channel from a supply ramp | 160 mV to 240 mV | 192.3 mV | 172.2 mV | 214.8 mV | met |
-| CSA loop phase margin, bare and 50 pF | at least 45 deg | 97.9, 102.6 deg | 99.0, 101.4 deg | 97.7, 103.4 deg | met |
-| PZ stage, integrators, buffer phase margin | at least 45 deg | worst 71.2 deg | worst 74.4 deg | worst 68.5 deg | met (buffer is the worst) |
+| ENC at 50 pF and 10 pA | at most 1500 e (extracted core) | 1193 e | 1180 e | 1233 e | met on the schematic, core not extracted yet |
+| peaking time | 0.75 us to 1.25 us | 1.005 us | 1.291 us | 0.759 us | missed at slow |
+| charge gain | 8 to 12 mV/fC | 9.62 | 8.62 | 10.73 | met |
+| INL, 1 fC to 60 fC | at most 1 % | 0.064 % | 0.074 % | 0.235 % | met |
+| return 7 us after 60 fC | at most 1 % of peak | 0.020 % | 0.035 % | 0.103 % | met |
+| test-mode gain against detector gain | at most 3 % | 0.08 % | | | met |
+| idle power | at most 1.6 mW | 1.150 mW | | | met |
+| 20 fC through the whole channel from a supply ramp | 160 mV to 240 mV | 192.7 mV | 172.6 mV | 214.8 mV | met |
+| CSA loop phase margin, bare and 50 pF | at least 45 deg | 103.1, 98.5 deg | 101.8, 99.6 deg | 103.9, 98.3 deg | met |
+| PZ stage, integrators, buffer phase margin | at least 45 deg | worst 71.2 deg | worst 74.2 deg | worst 68.7 deg | met (buffer is the worst) |
 | bias settling, ramps of 1 us and 1 ms | at most 20 us | 1.01 us | 1.34 us | 0.72 us | met |
 | reference current | 5 uA to 20 uA | 10.0 uA | 7.85 uA | 13.6 uA | met |
-| gain, return and INL over 8 mismatch samples at tt | as above | 9.39 to 9.80 mV/fC, at most 0.57 %, at most 0.10 % | | | met |
-| ENC stretch target | at most 900 e at tt | 1230 e | | | missed (a stretch row gates nothing) |
-| amplitude change over five 60 fC charges 10 us apart (project row) | at most 2 % | 0.61 % | 0.79 % | 1.80 % | met |
-| CSA headroom during those charges (project row) | at least 300 mV | 627 mV | 691 mV | 533 mV | met |
-| CSA headroom at a steady 50 kHz of 60 fC (project row) | at least 300 mV | 654 mV | 718 mV | 559 mV | met |
-| CSA overshoot for 1 fC on a bare input (project row) | at most 23 % | 0.34 % | 0.23 % | 0.48 % | met |
+| gain, return and INL over 8 mismatch samples at tt | as above | 9.40 to 9.72 mV/fC, at most 0.55 %, at most 0.09 % | | | met |
+| ENC stretch target | at most 900 e at tt | 1193 e | | | missed (a stretch row gates nothing) |
+| amplitude change over five 60 fC charges 10 us apart (project row) | at most 2 % | 0.58 % | 0.78 % | 1.78 % | met |
+| CSA headroom during those charges (project row) | at least 300 mV | 626 mV | 690 mV | 532 mV | met |
+| CSA headroom at a steady 50 kHz of 60 fC (project row) | at least 300 mV | 654 mV | 717 mV | 559 mV | met |
+| CSA overshoot for 1 fC on a bare input (project row) | at most 23 % | 0.34 % | 0.22 % | 0.47 % | met |
 
 Figures that no row holds, from `signoff sim signoff/channel.toml BENCH --corner tt` on the same netlists:
 
 | figure | value | bench |
 |---|---|---|
 | output charge per mV step on vddp | 52.9 fC | supply |
-| output charge per mV step on vdd | 0.05 fC | supply |
-| thinnest saturation margin of an opamp pair or tail | 97 mV at tt, 45 mV at slow, 182 mV at fast (buffer tail) | margins |
+| output charge per mV step on vdd | 0.03 fC | supply |
+| thinnest saturation margin in the margins bench | 96 mV at tt and 44 mV at slow (buffer tail), 170 mV at fast (folding source) | margins |
 
 Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. The unipolar shaper lowers the average output by the signal current times its DC gain, but between pulses the output returns to its resting level. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges, and doc/design_notes.md keeps its table.
 

@@ -18,29 +18,30 @@ Every figure here is from the schematic with estimated wire loads, none from an 
 
 ## Operation
 
-Collected electrons step the CSA output up by about 1 mV/fC. The output rests at vref, which sits near the CSA input level (0.87 V at slow, 1.04 V at tt, 1.24 V at fast), and swings down by the signal. A 60 fC charge takes the output down by about 580 mV at tt. The channel is DC coupled, so the output returns to its resting level after each pulse. Its average over time falls by about 13 mV per nA of signal current (-40.5 mV at tt for 60 fC at 50 kHz, steady bench), but the resting level between pulses does not move.
+Collected electrons step the CSA output up by about 1 mV/fC. The output rests at vref, which sits near the CSA input level (0.87 V at slow, 1.04 V at tt, 1.24 V at fast), and swings down by the signal. A 60 fC charge takes the output down by about 580 mV at tt. The channel is DC coupled, so the output returns to its resting level after each pulse. Its average over time falls by about 13.5 mV per nA of signal current (-40.6 mV at tt for 60 fC at 50 kHz, steady bench), but the resting level between pulses does not move.
 
-After the supply comes up, a power-on delay of about 30 us bypasses the bias filters and resets the feedback capacitor. The output is settled within 2 mV 51 us to 61 us after the supply reaches 95 % (function bench). With a slow supply ramp the bypass does not act, and the bias filters (1 kHz) follow the ramp.
+After the supply comes up, a power-on delay of about 30 us bypasses the bias filters and resets the feedback capacitor. The output is settled within 2 mV 47 us to 56 us after the supply reaches 95 % (function bench). With a slow supply ramp the bypass does not act, and the bias filters (1 kHz) follow the ramp.
 
-For production test, test is raised while cal sits at vss, cal is then ramped slowly to its idle level, and a falling step on cal puts 0.5 pF times the step on the input. The test-mode gain agrees with the detector gain within 0.09 % at tt.
+For production test, test is raised while cal sits at vss, cal is then ramped slowly to its idle level, and a falling step on cal puts 0.5 pF times the step on the input. The test-mode gain agrees with the detector gain within 0.08 % at tt.
 
 ## Characteristics
 
 | parameter | slow | tt | fast | unit |
 |---|---|---|---|---|
-| charge gain | 8.61 | 9.61 | 10.73 | mV/fC |
-| peaking time | 1.295 | 1.009 | 0.762 | us |
-| ENC at 50 pF and 10 pA | 1221 | 1230 | 1258 | e rms |
-| INL, 1 fC to 60 fC | 0.074 | 0.068 | 0.249 | % |
-| output 7 us after 60 fC, share of the peak | 0.017 | 0.002 | 0.076 | % |
-| amplitude change over five 60 fC charges 10 us apart | 0.79 | 0.61 | 1.80 | % |
-| idle power | | 1.116 | | mW |
+| charge gain | 8.62 | 9.62 | 10.73 | mV/fC |
+| peaking time | 1.291 | 1.005 | 0.759 | us |
+| ENC at 50 pF and 10 pA | 1180 | 1193 | 1233 | e rms |
+| INL, 1 fC to 60 fC | 0.074 | 0.064 | 0.235 | % |
+| output 7 us after 60 fC, share of the peak | 0.035 | 0.020 | 0.103 | % |
+| amplitude change over five 60 fC charges 10 us apart | 0.78 | 0.58 | 1.78 | % |
+| CSA headroom at a steady 50 kHz of 60 fC | 717 | 654 | 559 | mV |
+| idle power | | 1.150 | | mW |
 | output charge per mV step on vddp (supply bench) | | 52.9 | | fC |
-| output charge per mV step on vdd (supply bench) | | 0.05 | | fC |
+| output charge per mV step on vdd (supply bench) | | 0.03 | | fC |
 
-Slow is ss at 1.7 V and 0 C with high resistors and capacitors, and fast is ff at 1.9 V and 70 C with low ones. The peaking time at slow is outside the specification's window of 0.75 us to 1.25 us. With the kit's poly temperature coefficient applied by hand it reads 1.38 us at slow and 0.68 us at fast.
+Slow is ss at 1.7 V and 0 C with high resistors and capacitors, and fast is ff at 1.9 V and 70 C with low ones. The peaking time at slow is outside the specification's window of 0.75 us to 1.25 us. With the kit's poly temperature coefficient applied by hand (make crossings) it reads about 1.38 us at slow and 0.68 us at fast.
 
-The input device is referred to vddp while the detector returns to vss, so vddp noise reaches the input as 50 pF times the noise. Each microvolt rms of vddp noise in the shaper's band adds about 330 e rms, so vddp must stay under about 1.2 uV rms to add less than a tenth of the ENC's power at tt.
+The input device is referred to vddp while the detector returns to vss, so vddp noise reaches the input as 50 pF times the noise. Each microvolt rms of vddp noise in the shaper's band adds about 330 e rms, so vddp must stay under about 1.1 uV rms to add less than a tenth of the ENC's power at tt.
 
 ## Curves
 

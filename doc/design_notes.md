@@ -88,17 +88,17 @@ The table below is from `make crossings` on the netlists of this commit. Every f
 
 | crossing | gain | peaking | return | worst phase margin | thinnest margin |
 |---|---|---|---|---|---|
-| ss, 0 C, 1.9 V, typical passives | 9.62 mV/fC | 1.012 us | 0.023 % | 70.4 deg (buffer) | 51 mV (buffer tail) |
-| ff, 70 C, 1.7 V, typical passives | 9.56 mV/fC | 0.992 us | 0.086 % | 72.7 deg (buffer) | 122 mV (folding source) |
-| ss, 0 C, 1.7 V, low passives | 10.44 mV/fC | 0.789 us | 0.019 % | 65.8 deg (buffer) | 34 mV (buffer tail) |
-| ff, 70 C, 1.9 V, high passives | 8.73 mV/fC | 1.242 us | 0.072 % | 76.4 deg (buffer) | 105 mV (folding source) |
-| slow with the poly coefficient | 8.61 mV/fC | 1.376 us, missed | 0.059 % | 74.7 deg (buffer) | 47 mV (buffer tail) |
-| fast with the poly coefficient | 10.62 mV/fC | 0.680 us, missed | 0.124 % | 67.6 deg (buffer) | 174 mV (buffer tail) |
+| ss, 0 C, 1.9 V, typical passives | 9.64 mV/fC | 1.012 us | 0.002 % | 70.4 deg (buffer) | 50 mV (buffer tail) |
+| ff, 70 C, 1.7 V, typical passives | 9.57 mV/fC | 0.992 us | 0.090 % | 72.7 deg (buffer) | 123 mV (folding source) |
+| ss, 0 C, 1.7 V, low passives | 10.48 mV/fC | 0.789 us | 0.029 % | 65.8 deg (buffer) | 33 mV (buffer tail) |
+| ff, 70 C, 1.9 V, high passives | 8.74 mV/fC | 1.241 us | 0.078 % | 76.4 deg (buffer) | 106 mV (folding source) |
+| slow with the poly coefficient | 8.63 mV/fC | 1.376 us, missed | 0.071 % | 74.7 deg (buffer) | 46 mV (buffer tail) |
+| fast with the poly coefficient | 10.65 mV/fC | 0.680 us, missed | 0.117 % | 67.6 deg (buffer) | 173 mV (buffer tail) |
 
-The bias start-up met its rows at every crossing (0.66 us to 1.41 us, 7.3 uA to 15.4 uA). The two misses are the peaking-time spread that the pending list already carries. The first run of the crossings left the buffer tail only 13 mV of saturation margin with ss devices and low passives. The buffer pair's wells were then moved from vdd to the tail, which removes the pair's body effect and gives the 34 mV above.
+The bias start-up met its rows at every crossing (0.66 us to 1.41 us, 7.3 uA to 15.4 uA). The two misses are the peaking-time spread that the pending list already carries. The first run of the crossings left the buffer tail only 13 mV of saturation margin with ss devices and low passives. The buffer pair's wells were then moved from vdd to the tail, which removes the pair's body effect and gives the 33 mV above.
 
 ## Figures from single benches
 
-- Stability, from the whole run in the README: CSA loop 97.7 to 103.4 degrees bare and with 50 pF, PZ stage 94.5 to 97.5, integrators 107.8 to 112.7, buffer 68.5 to 74.4.
-- Operating-point margins, `signoff sim margins` at tt, slow and fast: the thinnest is the buffer tail, 97 mV, 45 mV and 182 mV. Every opamp pair and tail of the PZ stage and integrators has at least 100 mV at these corners.
-- After the later CSA changes, the peaking time of the third attempt reads 1.295 us, 1.009 us and 0.762 us at slow, tt and fast in the whole run.
+- Stability, from the whole run in the README: CSA loop 98.3 to 103.9 degrees bare and with 50 pF, PZ stage 94.7 to 97.5, integrators 108.3 to 113.1, buffer 68.7 to 74.2.
+- Operating-point margins, `signoff sim margins` at tt, slow and fast: the thinnest is the buffer tail at tt and slow (96 mV and 44 mV) and the folding source at fast (170 mV). Every opamp pair and tail of the PZ stage and integrators has at least 100 mV at these corners.
+- After the later CSA changes, the peaking time of the third attempt reads 1.291 us, 1.005 us and 0.759 us at slow, tt and fast in the whole run.
