@@ -21,7 +21,7 @@ The plan of the channel was reviewed before design work, and a second review of 
      - With Mf1 saturated at 10 pA its scale current is below 1 pA, so a few charges a millisecond drive the CSA out of range and power-up takes milliseconds.
      - Serious
      - Scale current of 0.39 nA to 0.81 nA from a replica whose source is vref. The channel's operating points put vref 2.6 mV to 3.6 mV below the CSA input, inside the plan's 5 mV.
-     - Rate bench (five 60 fC charges 10 us apart) and steady bench (60 fC every 20 us, twelve charges), each with no dark current and with 10 pA, as the project rows rate_droop, rate_headroom and steady_headroom. Run: met at every corner. The function bench shows the lock after power-up (51 us to 61 us), not charges 20 us and 1 ms after the ramp.
+     - Rate bench (five 60 fC charges 10 us apart) and steady bench (60 fC every 20 us, twelve charges), each with no dark current and with 10 pA, as the project rows rate_droop, rate_headroom and steady_headroom. Run: met at every corner. The function bench shows the lock after power-up (47 us to 56 us), not charges 20 us and 1 ms after the ramp.
    * - 3
      - A PMOS input pair at vref has no headroom at fast.
      - Serious
@@ -36,12 +36,12 @@ The plan of the channel was reviewed before design work, and a second review of 
      - The bare-input CSA loop is faster than its folding pole.
      - Serious
      - A 3 pF MIM load on v1, and eight load units, so the cascode branch carries 58 uA, 74 uA and 102 uA at slow, tt and fast.
-     - Stability bench with cdet of 0 and 50 pF at every corner, and the barestep bench (1 fC on a bare input, project row barestep_overshoot). Run: at least 97 degrees and under 1 % overshoot.
+     - Stability bench with cdet of 0 and 50 pF at every corner, and the barestep bench (1 fC on a bare input, project row barestep_overshoot). Run: at least 98 degrees and under 1 % overshoot.
    * - 6
      - vddp noise reaches the input at 50 fC per mV.
      - Serious
      - A separate vddp pin for the input device and its replica, and a datasheet figure.
-     - Supply bench. Run at tt: 52.8 fC per mV on vddp and 0.04 fC per mV on vdd.
+     - Supply bench. Run at tt: 52.9 fC per mV on vddp and 0.03 fC per mV on vdd.
    * - 7
      - One absolute threshold cannot follow eight baselines.
      - Serious
@@ -66,7 +66,7 @@ The plan of the channel was reviewed before design work, and a second review of 
      - Raising test with cal at its idle level injects 500 fC.
      - Minor
      - test is switched with cal at vss, and cal ramps slowly to its idle level.
-     - Test-mode bench with test asserted inside the transient. Run: 0.30 % at tt.
+     - Test-mode bench with test asserted inside the transient. Run: 0.08 % at tt.
    * - 12
      - The noise and power tables left out terms.
      - Minor

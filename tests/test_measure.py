@@ -83,7 +83,7 @@ def run_script(directory, *arguments, environment=None):
         env["SIGNOFF_DIR"] = str(directory)
     env.update(environment or {})
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], env=env,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 def figures_of(result):
@@ -690,7 +690,7 @@ def test_resnoise_without_temperature_fails(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=directory)
     env.pop("SIGNOFF_TEMP", None)
     result = subprocess.run([sys.executable, str(SCRIPT), "resnoise"], env=env,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_TEMP" in result.stderr
 

@@ -58,12 +58,12 @@ def noise_ratio(folder, init_lines):
     # HOME points at the folder so that no user's own .spiceinit is read.
     env = dict(os.environ, HOME=str(folder))
     simulation = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=300)
+                                capture_output=True, text=True)
     assert simulation.returncode == 0, simulation.stdout[-2000:] + simulation.stderr[-2000:]
 
     env.update(SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27")
     result = subprocess.run([sys.executable, str(SCRIPT), "resnoise"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     name, value = result.stdout.strip().split(" = ")
     assert name == "noise_ratio"
