@@ -175,8 +175,11 @@ def main():
     except (OSError, BreakError) as error:
         sys.exit(f"stability: {error}")
 
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\nset enable_noisy_r\n")
+    # The configuration's start-up lines come from the caller's .spiceinit, so this deck
+    # runs with the same options as every other bench.
+    init_folder = os.environ.get("SPICE_USERINIT_DIR", directory)
+    if not os.path.isfile(os.path.join(init_folder, ".spiceinit")):
+        sys.exit(f"stability: no .spiceinit in {init_folder}")
     with open(os.path.join(directory, "stability.sp"), "w") as handle:
         handle.write(deck(header, cells, parents, cdet))
 

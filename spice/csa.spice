@@ -22,23 +22,23 @@ Xcfc vbcf vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF
 Xrpor vdd pora vss sky130_fd_pr__res_xhigh_po_0p35 l=543  ; 4 Mohm
 Xcpor pora vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF, 40 us
 Xpi1 por pora vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long, to limit the crossing current
-Xni1 por pora vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xni1 por pora vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xpi1
 Xpi2 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gates only
-Xni2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+Xni2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; gates only
 * Transmission gates, as the filtered gates sit between 0.6 V and 1.2 V over the corners.
 Xswn vbnd porb vbn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; gates only, minimum length
-Xswnn vbnd por vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswp vbp porb vbpf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xswpn vbp por vbpf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswc vbc porb vbcf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xswcn vbc por vbcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswq vbpc porb vbpcf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xswqn vbpc por vbpcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswnn vbnd por vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS half, for the gates near 0.6 V
+Xswp vbp porb vbpf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as Xswn
+Xswpn vbp por vbpf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as Xswnn
+Xswc vbc porb vbcf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as Xswn
+Xswcn vbc por vbcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as Xswnn
+Xswq vbpc porb vbpcf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as Xswn
+Xswqn vbpc por vbpcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as Xswnn
 Xswg vgf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4  ; long, its leakage stays far below the scale current at 70 C
 * Cf1 reset, since Mf1 alone charges 50 pF too slowly at slow. The NMOS half carries it
 * at slow, where the input sits too close to VDD for the PMOS half.
 Xswf out porb in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gates only
-Xswfn out por in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswfn out por in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; minimum length, Cf1 is 1 pF
 
 * REFERENCE MIRRORS
 Xnref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA diode, unit of the folding source
@@ -46,7 +46,7 @@ Xnp0 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6 
 Xnp1 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA for vbpc
 Xnp2 nfd ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA for the folding-source diode
 Xpfd nfd nfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; turns it round
-Xpfm vbnd nfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+Xpfm vbnd nfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; mirrors Xpfd, 10 uA into Xnfd
 Xnfd vbnd vbnd snfd vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; degenerated like one finger of the folding source
 Xrnfd snfd vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.6  ; 20.8 kohm
 

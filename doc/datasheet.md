@@ -18,7 +18,7 @@ Every figure here is from the schematic with estimated wire loads, none from an 
 
 ## Operation
 
-Collected electrons step the CSA output up by about 1 mV/fC. The output rests at vref, which sits near the CSA input level (0.87 V at slow, 1.04 V at tt, 1.24 V at fast), and swings down by the signal. A 60 fC charge takes the output down by about 580 mV at tt. The channel is DC coupled, so the output returns to its resting level after each pulse. Its average over time falls by about 13.5 mV per nA of signal current (-40.6 mV at tt for 60 fC at 50 kHz, steady bench), but the resting level between pulses does not move.
+Collected electrons step the CSA output up by about 1 mV/fC. The output rests at vref, which sits near the CSA input level (0.87 V at slow, 1.04 V at tt, 1.24 V at fast, from the channel's operating points in benches/nodeset.inc), and swings down by the signal. A 60 fC charge takes the output down by about 580 mV at tt (linearity bench). The channel is DC coupled, so the output returns to its resting level after each pulse. Its average over time falls by about 13.5 mV per nA of signal current (-40.6 mV at tt for 60 fC at 50 kHz, steady bench), but the resting level between pulses does not move.
 
 After the supply comes up, a power-on delay of about 30 us bypasses the bias filters and resets the feedback capacitor. The output is settled within 2 mV 47 us to 56 us after the supply reaches 95 % (function bench). With a slow supply ramp the bypass does not act, and the bias filters (1 kHz) follow the ramp.
 

@@ -66,6 +66,14 @@ The margins bench showed the buffer's tail 32 mV into triode at tt and 56 mV at 
 
 The cal ramp up to its idle level puts 15 nA into the input for 10 us, which moved the output 214 mV upward, more than the 20 fC detector pulse moved it down, so the measurement rejected the detector response. The detector charge now arrives after the ramp has settled.
 
+### Noise deck saved no noise data
+
+The first noise run stopped with "no data saved for Noise analysis", because the deck's `save` for the gain transient also limited the .noise analysis. The deck now clears its saves (`delete all`) before the .noise line.
+
+### Stability bench ran with its own start-up lines
+
+The stability command wrote its own .spiceinit into its run folder, and ngspice reads that one before the folder signoff names, so the loop gains ran without the configuration's `option reltol=1e-4`. The command now uses the start-up lines that its caller provides and fails when there are none. The phase margins did not move by more than 0.01 degree.
+
 ## Attempts on open rows
 
 ### Peaking time at slow
