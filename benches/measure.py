@@ -459,15 +459,15 @@ def measure_noise(directory):
     }
 
 
-def testmode_error(time, out, current, cal, cinj):
-    """Test-mode gain over detector-path gain, minus one, for one channel."""
+def testmode_gains(time, out, current, cal, cinj):
+    """Test-mode gain and detector-path gain of one channel, in V/C."""
     pulses = find_pulses(time, current)
     expect_count(pulses, 1)
     step = find_step(time, cal, after=pulses[0].end, falling=True)
     (detector,) = pulse_responses(time, out, pulses, NEGATIVE, stop=step.start)
     test = response(time, out, step.start, step.t50, time[-1], NEGATIVE)
     test_charge = cinj * (step.before - step.after)
-    return (test.amplitude / test_charge) / (detector.amplitude / pulses[0].charge) - 1
+    return test.amplitude / test_charge, detector.amplitude / pulses[0].charge
 
 
 def measure_testmode(directory, cinj):
@@ -476,18 +476,44 @@ def measure_testmode(directory, cinj):
     data = load(directory, "testmode.txt", "out_det", "iin_det", "out_bare", "iin_bare",
                 "cal_det", "cal_bare")
     time = data["time"]
-    errors = {}
+    gains = {}
     for channel in ("det", "bare"):
         try:
-            error = testmode_error(time, data[f"out_{channel}"], data[f"iin_{channel}"],
-                                   data[f"cal_{channel}"], cinj)
+            gains[channel] = testmode_gains(time, data[f"out_{channel}"], data[f"iin_{channel}"],
+                                            data[f"cal_{channel}"], cinj)
         except MeasureError as problem:
             raise MeasureError(f"channel {channel}: {problem}") from None
-        errors[channel] = 100 * abs(error)
+    errors = {channel: 100 * abs(test / detector - 1) for channel, (test, detector) in gains.items()}
+
+    # A wafer tester has no detector on the pin, so its test-mode reading is set
+    # against the detector-path gain that the 50 pF channel gives.
+    bare_test, _ = gains["bare"]
+    _, det_detector = gains["det"]
     return {
         "gain_error_pct": max(errors.values()),
         "err_det_pct": errors["det"],
         "err_bare_pct": errors["bare"],
+        "bare_vs_det_pct": 100 * (bare_test / det_detector - 1),
+    }
+
+
+def measure_chargeloss(directory, cdet, cf):
+    for name, value in (("--cdet", cdet), ("--cf", cf)):
+        if value is None or value <= 0:
+            raise MeasureError(f"chargeloss needs a positive {name} (drawn capacitance in F)")
+    data = load(directory, "chargeloss.txt", "vin", "v1", "iin")
+    time, vin = data["time"], data["vin"]
+    pulses = find_pulses(time, data["iin"])
+    expect_count(pulses, 1)
+    (output,) = pulse_responses(time, data["v1"], pulses, POSITIVE)
+
+    # Mf1 discharges Cf1 all the time, so the two charges are compared at the v1 peak.
+    start = pulses[0].start
+    input_step = np.interp(output.peak_time, time, vin) - mean_between(time, vin, start - BASELINE_WINDOW, start)
+    return {
+        "loss_pct": -100 * cdet * input_step / (cf * output.amplitude),
+        "v1_step_mv": output.amplitude * 1e3,
+        "vin_step_uv": input_step * 1e6,
     }
 
 
@@ -593,8 +619,10 @@ BENCHES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from a bench's wrdata files.")
-    parser.add_argument("bench", choices=sorted(list(BENCHES) + ["testmode"]))
+    parser.add_argument("bench", choices=sorted(list(BENCHES) + ["testmode", "chargeloss"]))
     parser.add_argument("--cinj", type=float, help="drawn injection capacitance in F (testmode)")
+    parser.add_argument("--cdet", type=float, help="detector capacitance in F (chargeloss)")
+    parser.add_argument("--cf", type=float, help="drawn Cf1 in F (chargeloss)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -603,6 +631,8 @@ def main(argv=None):
             raise MeasureError("SIGNOFF_DIR is not set")
         if arguments.bench == "testmode":
             figures = measure_testmode(directory, arguments.cinj)
+        elif arguments.bench == "chargeloss":
+            figures = measure_chargeloss(directory, arguments.cdet, arguments.cf)
         else:
             figures = BENCHES[arguments.bench](directory)
         for name, value in figures.items():

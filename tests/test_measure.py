@@ -552,15 +552,17 @@ def test_noise_without_gain_record_fails(tmp_path):
 
 # TESTMODE
 
-def columns_for_testmode(errors, swing=0.02):
+def columns_for_testmode(errors, swing=0.02, gains=None):
+    """Both channels, each with its test-mode error and its detector-path gain in units of GAIN."""
     time = time_grid(30e-6, step=10e-9, starts=(3e-6,))
     columns = {"time": time}
     for channel, error in errors.items():
+        gain = GAIN * (gains or {}).get(channel, 1.0)
         current = charge_pulse(time, 3e-6, 10e-15)
         cal = np.interp(time, [8e-6, 10e-6, 18e-6, 18e-6 + 10e-9], [0, 0.9, 0.9, 0.9 - swing])
         test_charge = 0.5e-12 * swing
-        out = 0.9 - cr_rc2(time, arrival(3e-6), GAIN * 10e-15) \
-            - cr_rc2(time, 18e-6 + 5e-9, GAIN * test_charge * (1 + error))
+        out = 0.9 - cr_rc2(time, arrival(3e-6), gain * 10e-15) \
+            - cr_rc2(time, 18e-6 + 5e-9, gain * test_charge * (1 + error))
         columns[f"out_{channel}"] = out
         columns[f"iin_{channel}"] = current
         columns[f"cal_{channel}"] = cal
@@ -582,9 +584,140 @@ def test_testmode_uses_drawn_capacitance(tmp_path):
     assert figures["gain_error_pct"] == pytest.approx(100, abs=0.5)
 
 
+@pytest.mark.parametrize("bare_gain, bare_error, expected", [
+    (1.07, 0.02, 9.14),  # bare test mode reads high, as a slow CSA makes it
+    (0.93, -0.02, -8.86),
+    (1.0, 0.0, 0.0),
+])
+def test_bare_test_mode_against_detector_path(tmp_path, bare_gain, bare_error, expected):
+    columns = columns_for_testmode({"det": 0.01, "bare": bare_error}, gains={"det": 1.0, "bare": bare_gain})
+    figures = figures_of(run_script(record(tmp_path, "testmode.txt", columns), "testmode", "--cinj", "5.0e-13"))
+    assert figures["bare_vs_det_pct"] == pytest.approx(expected, abs=0.1)
+    # Each channel's own error is unchanged by the other channel's gain.
+    assert figures["err_bare_pct"] == pytest.approx(abs(bare_error) * 100, abs=0.05)
+    assert figures["gain_error_pct"] == pytest.approx(max(1.0, abs(bare_error) * 100), abs=0.05)
+
+
+def test_bare_test_mode_takes_the_detector_channel_gain(tmp_path):
+    # Detector channel twice the bare channel's detector-path gain, test modes exact.
+    columns = columns_for_testmode({"det": 0.0, "bare": 0.0}, gains={"det": 2.0, "bare": 1.0})
+    figures = figures_of(run_script(record(tmp_path, "testmode.txt", columns), "testmode", "--cinj", "5.0e-13"))
+    assert figures["bare_vs_det_pct"] == pytest.approx(-50, abs=0.1)
+    assert figures["gain_error_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_testmode_missing_or_garbled_file_fails(tmp_path):
+    result = run_script(tmp_path, "testmode", "--cinj", "5.0e-13")
+    assert result.returncode != 0
+    assert "missing file" in result.stderr
+    (tmp_path / "testmode.txt").write_text(" time            out_det\n 0.0 1.0\n 1.0e-9 x1\n")
+    result = run_script(tmp_path, "testmode", "--cinj", "5.0e-13")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "unparsable" in result.stderr
+
+
 def test_testmode_without_capacitance_fails(tmp_path):
     directory = record(tmp_path, "testmode.txt", columns_for_testmode({"det": 0.0, "bare": 0.0}))
     assert run_script(directory, "testmode").returncode != 0
+
+
+# CHARGE LOSS
+
+CDET = 50e-12
+CF1 = 1e-12
+
+
+def chargeloss_columns(input_drop, rise=0.3e-6, settle=0.2e-6, charge=10e-15, polarity=1):
+    """v1 peaks rise after the arrival, and the input falls back with its own time constant.
+
+    input_drop is the input's step at the arrival, so at the v1 peak the input
+    still lies input_drop * exp(-rise / settle) below its baseline.
+    """
+    start = 2e-6
+    time = time_grid(5e-6, step=2e-9, starts=(start,))
+    x = np.clip((time - arrival(start)) / rise, 0, None)
+    v1 = 1.04 + polarity * charge / CF1 * x * np.exp(1 - x)
+    later = np.clip(time - arrival(start), 0, None)
+    vin = 1.045 - input_drop * np.exp(-later / settle) * (time >= arrival(start))
+    return {"time": time, "vin": vin, "v1": v1, "iin": charge_pulse(time, start, charge)}
+
+
+def chargeloss_figures(directory, *arguments):
+    arguments = arguments or ("--cdet", str(CDET), "--cf", str(CF1))
+    return figures_of(run_script(directory, "chargeloss", *arguments))
+
+
+@pytest.mark.parametrize("charge", [10e-15, 60e-15])
+def test_charge_left_on_the_detector_at_the_v1_peak(tmp_path, charge):
+    # 2 % of the Cf1 charge on 50 pF at the peak, 0.3 us after the arrival.
+    left = 0.02 * charge / CDET
+    drop = left * math.exp(0.3e-6 / 0.2e-6)
+    directory = record(tmp_path, "chargeloss.txt", chargeloss_columns(drop, charge=charge))
+    figures = chargeloss_figures(directory)
+    assert figures["loss_pct"] == pytest.approx(2.0, rel=2e-2)
+    assert figures["v1_step_mv"] == pytest.approx(charge / CF1 * 1e3, rel=1e-3)
+    assert figures["vin_step_uv"] == pytest.approx(-left * 1e6, rel=2e-2)
+
+
+def test_charge_loss_is_read_at_the_peak_and_not_later(tmp_path):
+    # A slower input return leaves more charge at the same v1 peak.
+    figures = {}
+    for settle in (0.1e-6, 0.6e-6):
+        folder = tmp_path / f"settle_{settle:g}"
+        folder.mkdir()
+        figures[settle] = chargeloss_figures(record(folder, "chargeloss.txt", chargeloss_columns(4e-6, settle=settle)))
+    fast, slow = figures[0.1e-6], figures[0.6e-6]
+    assert fast["loss_pct"] == pytest.approx(100 * CDET * 4e-6 * math.exp(-3) / 10e-15, rel=2e-2)
+    assert slow["loss_pct"] == pytest.approx(100 * CDET * 4e-6 * math.exp(-0.5) / 10e-15, rel=2e-2)
+
+
+def test_input_above_its_baseline_gives_a_negative_loss(tmp_path):
+    directory = record(tmp_path, "chargeloss.txt", chargeloss_columns(-1e-6, settle=1e-3))
+    assert chargeloss_figures(directory)["loss_pct"] == pytest.approx(-0.5, rel=2e-2)
+
+
+def test_charge_loss_scales_with_the_given_capacitances(tmp_path):
+    directory = record(tmp_path, "chargeloss.txt", chargeloss_columns(2e-6, settle=1e-3))
+    base = chargeloss_figures(directory)["loss_pct"]
+    assert base == pytest.approx(1.0, rel=2e-2)
+    doubled = chargeloss_figures(directory, "--cdet", str(2 * CDET), "--cf", str(CF1))["loss_pct"]
+    assert doubled == pytest.approx(2 * base, rel=1e-6)
+    halved = chargeloss_figures(directory, "--cdet", str(CDET), "--cf", str(2 * CF1))["loss_pct"]
+    assert halved == pytest.approx(base / 2, rel=1e-6)
+
+
+def test_falling_v1_fails(tmp_path):
+    directory = record(tmp_path, "chargeloss.txt", chargeloss_columns(2e-6, polarity=-1))
+    result = run_script(directory, "chargeloss", "--cdet", str(CDET), "--cf", str(CF1))
+    assert result.returncode != 0
+    assert "positive-going" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [(), ("--cdet", "50e-12"), ("--cf", "1e-12"),
+                                       ("--cdet", "0", "--cf", "1e-12")])
+def test_charge_loss_needs_both_capacitances(tmp_path, arguments):
+    directory = record(tmp_path, "chargeloss.txt", chargeloss_columns(2e-6))
+    result = run_script(directory, "chargeloss", *arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_charge_loss_missing_or_garbled_file_fails(tmp_path):
+    arguments = ("--cdet", str(CDET), "--cf", str(CF1))
+    result = run_script(tmp_path, "chargeloss", *arguments)
+    assert result.returncode != 0
+    assert "missing file" in result.stderr
+    (tmp_path / "chargeloss.txt").write_text(" time vin v1 iin\n 0.0 1.0 1.0 0.0\n 1.0e-9 1.0 ?? 0.0\n")
+    result = run_script(tmp_path, "chargeloss", *arguments)
+    assert result.returncode != 0
+    assert "unparsable" in result.stderr
+    columns = chargeloss_columns(2e-6)
+    del columns["vin"]
+    record(tmp_path, "chargeloss.txt", columns)
+    result = run_script(tmp_path, "chargeloss", *arguments)
+    assert result.returncode != 0
+    assert "missing vector vin" in result.stderr
 
 
 # STABILITY
