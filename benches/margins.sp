@@ -1,4 +1,4 @@
-margins bench: saturation margin of every opamp pair and tail device at the operating point
+margins bench: saturation margins, CSA branch currents and input transconductances at the operating point
 .include spice/csa.spice
 .include spice/pz_stage.spice
 .include spice/shaper.spice
@@ -82,5 +82,19 @@ if csa_cascode_mv < worst_margin_mv
   let worst_margin_mv = csa_cascode_mv
 end
 print worst_margin_mv
+
+* CSA BRANCH CURRENTS IN UA
+* vddp feeds the 40 input units and the vref replica unit alone. The replica is counted
+* as one more unit, although its lower gate gives it about 5 % more than an input unit.
+let input_ua = -1e6*i(vddp)*40/41
+let fold_ua = 1e6*@m.xch.xcsa.xcore.xfold.msky130_fd_pr__nfet_01v8[id]
+let load_ua = 1e6*@m.xch.xcsa.xload.msky130_fd_pr__pfet_01v8[id]
+let cascode_ua = 1e6*@m.xch.xcsa.xcore.xcas.msky130_fd_pr__nfet_01v8[id]
+print input_ua fold_ua load_ua cascode_ua
+
+* TRANSCONDUCTANCE IN US
+let gm_input_us = 1e6*@m.xch.xcsa.xcore.xin00.msky130_fd_pr__pfet_01v8[gm]
+let gm_pz_us = 1e6*@m.xch.xpz.xamp.xin1.msky130_fd_pr__nfet_01v8[gm]
+print gm_input_us gm_pz_us
 .endc
 .end
