@@ -1,24 +1,23 @@
 #!/usr/bin/env python3
-"""Writes the channel's operating point at tt, slow and fast as .nodeset guesses for the benches."""
+"""Writes the channel's operating point at the corners and crossings as .nodeset guesses for the benches."""
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "nodeset"
+LOCKED = ROOT / "signoff" / "channel.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 
 LEAVES = ["bias", "csa_core", "opamp", "buffer", "test_inject"]
 PARENTS = ["csa", "pz_stage", "shaper", "channel"]
 
-# name: fet, res and cap corners, temperature, supply
-CORNERS = {
-    "tt": ("tt", "nom", "nom", "typical", 27, 1.8),
-    "slow": ("ss", "high", "high", "high", 0, 1.7),
-    "fast": ("ff", "low", "low", "low", 70, 1.9),
-}
+# The locked corners set no guess parameter, so their supplies pick them.
+SUPPLIES = {"slow": 1.7, "tt": 1.8, "fast": 1.9}
 
 # Output files and the channel instances of their benches, with the bench nets on in and out
 OUTPUTS = {
@@ -29,10 +28,65 @@ OUTPUTS = {
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset enable_noisy_r\n"
 
 
+class CornerError(Exception):
+    pass
+
+
+# CORNERS
+
+def read_corners(path):
+    try:
+        with open(path, "rb") as handle:
+            corners = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"{path}: {error}") from None
+    if not corners:
+        raise CornerError(f"{path}: no [[corner]] entries")
+    return {corner["name"]: corner for corner in corners}
+
+
+def corner_header(corner):
+    """Model files, temperature and parameters of a [[corner]] entry, as signoff gives them."""
+    res, cap = corner.get("res"), corner.get("cap")
+    if res != cap:
+        raise CornerError(f"corner {corner['name']}: res {res} and cap {cap} must move together")
+    passives = res or "typical"
+    lines = [kit.header(corner["process"], res or "nom", cap or "nom", passives, corner["temp"], corner["vdd"])]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines)
+
+
+def guesses(locked, crossings):
+    """Guess number of every crossing, checked against the locked corners."""
+    for name, corner in locked.items():
+        if "guess" in corner.get("params", {}):
+            raise CornerError(f"locked corner {name} sets guess")
+        if SUPPLIES.get(name) != corner["vdd"]:
+            raise CornerError(f"locked corner {name} at {corner['vdd']} V is not among {SUPPLIES}")
+    numbers = {}
+    for name, corner in crossings.items():
+        number = corner.get("params", {}).get("guess")
+        if not isinstance(number, int) or number < 1:
+            raise CornerError(f"crossing {name} needs a guess parameter of 1 or more")
+        if number in numbers.values():
+            raise CornerError(f"crossing {name} shares guess {number}")
+        numbers[name] = number
+    return numbers
+
+
+def pick(points, numbers, name):
+    """Expression that selects the value of node name by guess, and by supply at a locked corner."""
+    text = f"vdd<1.75 ? {points['slow'][name]:.6g} : vdd>1.85 ? {points['fast'][name]:.6g} : {points['tt'][name]:.6g}"
+    for crossing, number in sorted(numbers.items(), key=lambda item: -item[1]):
+        text = f"guess=={number} ? {points[crossing][name]:.6g} : " + text
+    return "{" + text + "}"
+
+
+# OPERATING POINT
+
 def operating_point(corner, folder=None, header=None, spice=ROOT / "spice"):
     """Node voltages of the channel bench at a corner, by name."""
     folder = WORK / corner if folder is None else folder
-    header = kit.header(*CORNERS[corner]) if header is None else header
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     cells = "\n".join(f".include {spice / name}.spice" for name in LEAVES + PARENTS)
@@ -70,6 +124,8 @@ print all > nodes.txt
     return nodes
 
 
+# GUESS FILES
+
 def node_name(name, instance, net_in, net_out):
     if name == "in":
         return net_in
@@ -93,29 +149,31 @@ def write_guesses(folder, values, note):
         (folder / filename).write_text("\n".join(lines) + "\n")
 
 
-def write_single(folder, point):
-    """Guesses of one operating point, for a run outside the three corners."""
-    names = channel_nodes(point)
-    write_guesses(folder, [(name, f"{point[name]:.6g}") for name in names],
-                  [f"* Operating point written by benches/make_nodeset.py for this run only."])
-
-
 def main():
-    points = {corner: operating_point(corner) for corner in CORNERS}
+    try:
+        locked = read_corners(LOCKED)
+        crossings = read_corners(CROSSINGS)
+        numbers = guesses(locked, crossings)
+        headers = {name: corner_header(corner) for name, corner in {**locked, **crossings}.items()}
+    except CornerError as error:
+        sys.exit(f"make_nodeset: {error}")
+
+    points = {name: operating_point(name, header=header) for name, header in headers.items()}
     names = [name for name in channel_nodes(points["tt"]) if all(name in point for point in points.values())]
 
-    by_supply = []
-    for name in names:
-        tt, slow, fast = (points[corner][name] for corner in CORNERS)
-        by_supply.append((name, f"{{vdd<1.75 ? {slow:.6g} : vdd>1.85 ? {fast:.6g} : {tt:.6g}}}"))
-
-    write_guesses(ROOT / "benches", by_supply, [
-        "* Generated by benches/make_nodeset.py from the channel's operating point at tt, slow and fast;",
-        "* run `make nodeset` after a circuit change. The supply picks the corner. These are only starting",
-        "* guesses: without them the operating-point search of some mismatch samples drives res_xhigh_po",
-        "* bodies to hundreds of volts, where the kit's model raises sqrt errors."])
+    # A corner's params come after the deck in signoff's runs, so they override this default.
+    note = [
+        "* Generated by benches/make_nodeset.py from the channel's operating point at the corners and",
+        "* crossings; run `make nodeset` after a circuit change. A crossing picks its own point by its",
+        "* guess parameter, a locked corner by its supply. These are only starting guesses: without them",
+        "* the operating-point search of some mismatch samples drives res_xhigh_po bodies to hundreds of",
+        "* volts, where the kit's model raises sqrt errors.",
+        ".param guess=0",
+    ]
+    write_guesses(ROOT / "benches", [(name, pick(points, numbers, name)) for name in names], note)
     for filename, instances in OUTPUTS.items():
-        print(f"wrote benches/{filename}: {len(names)} nodes for {len(instances)} instances")
+        print(f"wrote benches/{filename}: {len(names)} nodes for {len(instances)} instances "
+              f"at {len(points)} corners")
 
 
 if __name__ == "__main__":

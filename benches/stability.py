@@ -9,9 +9,8 @@ import kit
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARENTS = ["csa.spice", "pz_stage.spice", "shaper.spice", "channel.spice"]
 
-# A run outside signoff can point this at its own copy of the cells (a changed resistor length).
-SPICE = os.environ.get("CHANNEL_SPICE_DIR", os.path.join(ROOT, "spice"))
-NODESET = os.environ.get("CHANNEL_NODESET", os.path.join(ROOT, "benches", "nodeset.inc"))
+SPICE = os.path.join(ROOT, "spice")
+NODESET = os.path.join(ROOT, "benches", "nodeset.inc")
 
 
 class Loop:
@@ -129,8 +128,11 @@ def control(loops):
 
 def deck(header, cells, parents, cdet):
     detector = f"Cdet in vss {cdet}" if cdet not in ("0", "") else "* bare input"
+    # The guesses carry a default of the guess parameter, which the corner's own
+    # value in the header must follow to override it.
     return "\n".join([
         "stability bench: loop gains broken in place",
+        f".include {NODESET}",
         f".include {header}",
         cells,
         parents,
@@ -143,7 +145,6 @@ def deck(header, cells, parents, cdet):
         "Rtest test vss 1k",
         "Xch in cal test out vdd vddp vss channel",
         "Cload out vss 10p",
-        f".include {NODESET}",
         *control(LOOPS),
         ".end",
         "",

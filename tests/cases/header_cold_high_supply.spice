@@ -19,4 +19,5 @@
 .temp 0
 .param vdd=1.9
 .param vddp=1.9
-.option seed=1
+.param vddp=1.9
+.param guess=1
