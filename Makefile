@@ -33,9 +33,16 @@ test: pytest signoff
 nodeset:
 	$(PYTHON) benches/make_nodeset.py
 
-# Shortest benches at the crossings of the corner ranges, outside CI
+# Shortest benches at the crossings of the corner ranges and the poly coefficient case, outside CI
+CROSSINGS := cold_high_supply,hot_low_supply,ss_low_passives,ff_high_passives
+
 crossings: deps
-	$(PYTHON) benches/crossings.py
+	@status=0; \
+	signoff sim benches/crossings.toml pulse startup margins stability --corner $(CROSSINGS) \
+	  -j 2 --out build/crossings || status=1; \
+	cat build/crossings/spec/table.md || status=1; \
+	$(PYTHON) benches/poly_tc.py || status=1; \
+	exit $$status
 
 # Datasheet plots, outside CI
 plots: deps
