@@ -1,9 +1,10 @@
 PYTHON := /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff nodeset crossings plots deps clean
+.PHONY: all table test pytest signoff layout nodeset crossings plots deps clean
 
 all: table
 
@@ -19,7 +20,11 @@ table: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+# Drawn CSA core, from its klayout.db script
+layout:
+	$(PYTHON_EXE) layout/csa_core.py
+
+signoff: deps layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -53,6 +53,47 @@ Xin39 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.
 * as the main amplifier sits at DC through Mf1.
 Xrep xr vref vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
 
+* DUMMIES
+* The corner slots of the grid and the ring around it hold single fingers with every
+* terminal on vddp. The ten beside the rows have the unit's finger width, and the 22
+* above and below the grid are short, so that the ring adds few extracted devices.
+Xdum00 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum01 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum02 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum03 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum04 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum05 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum06 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum07 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum08 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum09 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum10 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum11 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum12 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum13 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=15 l=0.35
+Xdum14 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum15 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum16 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum17 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum18 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum19 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum20 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum21 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum22 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum23 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum24 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum25 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum26 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum27 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum28 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum29 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum30 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum31 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum32 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum33 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum34 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+Xdum35 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
+
 * FOLDING SOURCE
 * Degeneration keeps the source's own noise near 4kT/R, a third of the input device's,
 * where the bare device gave several times the input device's noise.
