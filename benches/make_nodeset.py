@@ -78,8 +78,12 @@ def node_name(name, instance, net_in, net_out):
     return instance + name[3:]
 
 
+DRAWN = "xch.xcsa.xcore."  # extracted in the benches, so only its own nets keep their names
+
+
 def channel_nodes(point):
-    return sorted(name for name in point if name.startswith("xch.") or name in ("in", "out"))
+    inside_drawn = [name for name in point if name.startswith(DRAWN) and "." in name[len(DRAWN):]]
+    return sorted(name for name in point if (name.startswith("xch.") or name in ("in", "out")) and name not in inside_drawn)
 
 
 def write_guesses(folder, values, note):

@@ -8,7 +8,7 @@ Xshaper v2 vref v4 ib_int1 ib_int2 vdd vss shaper
 Xbuffer v4 out ib_buf vdd vss buffer
 
 * WIRE LOAD ESTIMATES
-Cw_in in vss 300f  ; detector pad and the input bus along the unit array
+Cw_in in vss 200f  ; detector pad and its route to the core, whose own input bus is extracted
 Cw_v1 v1 vss 100f
 Cw_pz pz vss 100f
 Cw_vref vref vss 200f  ; runs to every stage

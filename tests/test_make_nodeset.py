@@ -16,6 +16,11 @@ def test_channel_nodes_keep_the_channel_and_its_ports():
     assert make_nodeset.channel_nodes(POINT) == ["in", "out", "xch.vref", "xch.xcsa.vgf"]
 
 
+def test_nodes_inside_the_drawn_core_are_left_out():
+    point = dict(POINT, **{"xch.xcsa.xcore.sf": 0.2, "xch.xcsa.xcore.xrsf.x0.t1": 0.19, "xch.xcsa.xrfn.x0.t1": 0.6})
+    assert make_nodeset.channel_nodes(point) == ["in", "out", "xch.vref", "xch.xcsa.vgf", "xch.xcsa.xcore.sf", "xch.xcsa.xrfn.x0.t1"]
+
+
 def test_ports_map_to_the_bench_nets():
     assert make_nodeset.node_name("in", "xdet", "in_det", "out_det") == "in_det"
     assert make_nodeset.node_name("out", "xdet", "in_det", "out_det") == "out_det"
