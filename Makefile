@@ -20,9 +20,11 @@ table: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Drawn CSA core, from its klayout.db script
+# Drawn CSA core, from its klayout.db script, and its extraction with merged fingers
 layout:
 	$(PYTHON_EXE) layout/csa_core.py
+	signoff extract signoff/csa_core.toml csa_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core_merged.spice
 
 signoff: deps layout
 	@for config in $(CONFIGS); do \
