@@ -22,12 +22,14 @@ Xpb1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2
 * The CSA's cascode load into outn and its replica share into vref
 Xload n5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=43
 Xlcas in vbpc n5 vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.86 pd=68.6 ps=73
-Xloadr n5r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3
-Xlcasr vref vbpc n5r vdd sky130_fd_pr__pfet_01v8 w=2.1 l=1 ad=0.55 as=0.55 pd=4.5 ps=4.5
+Xloadr n5r vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.22 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3
+Xlcasr vref vbpc n5r vdd sky130_fd_pr__pfet_01v8 w=2.44 l=1 ad=0.55 as=0.55 pd=4.5 ps=4.5
 
 * CORE
-* outn drives in directly, which stands for Mf1 at DC.
+* outn drives in directly, which stands for Mf1 at DC. The loop also holds with every
+* device off and in at vddp, so the operating-point search starts from the input's level.
 Xcore in in vref vbn vbc vddp vss csa_core
+.nodeset v(in)={0.58*vddp}
 
 .control
 op

@@ -62,8 +62,8 @@ Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps
 * CASCODE LOAD
 Xload n5 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=43  ; 74 uA, eight units, so the cascode branch keeps 50 uA at slow
 Xlcas out vbpcf n5 vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.86 pd=68.6 ps=73  ; cascode, long for output resistance
-Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share, tuned for vref 3 mV below the input
-Xlcasr vref vbpcf n5r vdd sky130_fd_pr__pfet_01v8 w=2.1 l=1 ad=0.55 as=0.55 pd=4.5 ps=4.5  ; replica of the load cascode
+Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=1.22 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share, tuned for vref at the input level of the drawn core
+Xlcasr vref vbpcf n5r vdd sky130_fd_pr__pfet_01v8 w=2.44 l=1 ad=0.55 as=0.55 pd=4.5 ps=4.5  ; replica of the load cascode
 
 * LOADS
 Xcl out vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  ; 3 pF, CSA loop compensation
