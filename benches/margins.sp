@@ -37,10 +37,8 @@ let int2_tail_mv = 1e3*(abs(@m.xch.xshaper.xamp2.xtail.msky130_fd_pr__nfet_01v8[
 let buf_in1_mv = 1e3*(abs(@m.xch.xbuffer.xin1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xbuffer.xin1.msky130_fd_pr__pfet_01v8[vdsat]))
 let buf_in2_mv = 1e3*(abs(@m.xch.xbuffer.xin2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xbuffer.xin2.msky130_fd_pr__pfet_01v8[vdsat]))
 let buf_tail_mv = 1e3*(abs(@m.xch.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
-let csa_fold_mv = 1e3*(abs(@m.xch.xcsa.xcore.xfold.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xcsa.xcore.xfold.msky130_fd_pr__nfet_01v8[vdsat]))
-let csa_cascode_mv = 1e3*(abs(@m.xch.xcsa.xcore.xcas.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xcsa.xcore.xcas.msky130_fd_pr__nfet_01v8[vdsat]))
 print pz_in1_mv pz_in2_mv pz_tail_mv int1_in1_mv int1_in2_mv int1_tail_mv int2_in1_mv int2_in2_mv int2_tail_mv
-print buf_in1_mv buf_in2_mv buf_tail_mv csa_fold_mv csa_cascode_mv
+print buf_in1_mv buf_in2_mv buf_tail_mv
 let worst_margin_mv = pz_in1_mv
 if pz_in2_mv < worst_margin_mv
   let worst_margin_mv = pz_in2_mv
@@ -75,26 +73,26 @@ end
 if buf_tail_mv < worst_margin_mv
   let worst_margin_mv = buf_tail_mv
 end
-if csa_fold_mv < worst_margin_mv
-  let worst_margin_mv = csa_fold_mv
-end
-if csa_cascode_mv < worst_margin_mv
-  let worst_margin_mv = csa_cascode_mv
-end
 print worst_margin_mv
 
 * CSA BRANCH CURRENTS IN UA
-* vddp feeds the 40 input units and the vref replica unit alone. The replica is counted
-* as one more unit, although its lower gate gives it about 5 % more than an input unit.
+* vddp feeds the 40 input units and the vref replica unit alone, and the replica sits
+* at the input's level, so it is counted as one more unit.
 let input_ua = -1e6*i(vddp)*40/41
-let fold_ua = 1e6*@m.xch.xcsa.xcore.xfold.msky130_fd_pr__nfet_01v8[id]
 let load_ua = 1e6*@m.xch.xcsa.xload.msky130_fd_pr__pfet_01v8[id]
-let cascode_ua = 1e6*@m.xch.xcsa.xcore.xcas.msky130_fd_pr__nfet_01v8[id]
+let cascode_ua = load_ua
+let fold_ua = input_ua + load_ua
 print input_ua fold_ua load_ua cascode_ua
 
+* CORE DRAIN VOLTAGES
+* The drawn core is simulated from its extraction, whose devices carry no model names
+* to probe, so its folding source and cascode show their drain-source voltages.
+let fold_vds_mv = 1e3*(v(xch.xcsa.xcore.x) - v(xch.xcsa.xcore.sf))
+let cascode_vds_mv = 1e3*(v(xch.v1) - v(xch.xcsa.xcore.x))
+print fold_vds_mv cascode_vds_mv
+
 * TRANSCONDUCTANCE IN US
-let gm_input_us = 1e6*@m.xch.xcsa.xcore.xin00.msky130_fd_pr__pfet_01v8[gm]
 let gm_pz_us = 1e6*@m.xch.xpz.xamp.xin1.msky130_fd_pr__nfet_01v8[gm]
-print gm_input_us gm_pz_us
+print gm_pz_us
 .endc
 .end
