@@ -1,10 +1,10 @@
 PYTHON := /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins
+BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff layout nodeset crossings plots deps clean
+.PHONY: all table test pytest signoff layout extracted nodeset crossings plots deps clean
 
 all: table
 
@@ -12,7 +12,7 @@ deps:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
 	  (apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest)
 
-table: deps
+table: deps extracted
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
 	done
@@ -20,13 +20,16 @@ table: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Drawn CSA core, from its klayout.db script, and its extraction with merged fingers
+# Drawn CSA core, from its klayout.db script
 layout:
 	$(PYTHON_EXE) layout/csa_core.py
+
+# Its extraction, with each group of parallel fingers merged for the benches
+extracted: layout
 	signoff extract signoff/csa_core.toml csa_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core_merged.spice
 
-signoff: deps layout
+signoff: deps extracted
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -43,7 +46,7 @@ nodeset:
 # Shortest benches at the crossings of the corner ranges and the poly coefficient case, outside CI
 CROSSINGS := cold_high_supply,hot_low_supply,ss_low_passives,ff_high_passives
 
-crossings: deps
+crossings: deps extracted
 	@status=0; \
 	signoff sim benches/crossings.toml pulse startup margins stability --corner $(CROSSINGS) \
 	  -j 2 --out build/crossings || status=1; \

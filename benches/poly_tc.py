@@ -68,7 +68,21 @@ def copy_project(folder, factor):
         total += count
     if total == 0:
         raise PolyError("no res_xhigh_po instance to scale")
-    return total
+
+    # The benches simulate the drawn core from its merged extraction, whose resistors scale too.
+    extracted = ROOT / "build" / "extracted" / "csa_core_merged.spice"
+    layout = ROOT / "build" / "gds" / "csa_core.gds"
+    for built in (extracted, layout):
+        if not built.is_file():
+            raise PolyError(f"{built.relative_to(ROOT)} is missing (make extracted)")
+    (folder / "build" / "gds").mkdir(parents=True)
+    (folder / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(layout, folder / "build" / "gds")
+    text, count = scale_poly(extracted.read_text(), factor)
+    if count == 0:
+        raise PolyError("no res_xhigh_po instance in the extracted core")
+    (folder / "build" / "extracted" / extracted.name).write_text(text)
+    return total + count
 
 
 # RUNS

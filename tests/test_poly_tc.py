@@ -51,6 +51,11 @@ def project(tmp_path, cells):
     (root / "signoff" / "pending").write_text("row reason\n")
     for name, text in cells.items():
         (root / "spice" / name).write_text(text)
+    (root / "build" / "gds").mkdir(parents=True)
+    (root / "build" / "gds" / "csa_core.gds").write_bytes(b"layout")
+    (root / "build" / "extracted").mkdir(parents=True)
+    (root / "build" / "extracted" / "csa_core_merged.spice").write_text(
+        ".subckt csa_core a b\nX1 a b b sky130_fd_pr__res_xhigh_po_0p69 l=100\n.ends csa_core\n")
     return root
 
 
@@ -58,11 +63,21 @@ def test_copy_scales_every_cell(tmp_path, monkeypatch):
     root = project(tmp_path, {"a.spice": case("poly_cells.spice"), "b.spice": case("poly_cells.spice")})
     monkeypatch.setattr(poly_tc, "ROOT", root)
     target = tmp_path / "copy"
-    assert poly_tc.copy_project(target, 0.8925) == 6
+    assert poly_tc.copy_project(target, 0.8925) == 7
     assert " l=89.25 " in (target / "spice" / "b.spice").read_text()
+    assert " l=89.25" in (target / "build" / "extracted" / "csa_core_merged.spice").read_text()
+    assert (target / "build" / "gds" / "csa_core.gds").read_bytes() == b"layout"
     assert (target / "benches" / "pulse.sp").read_text() == "pulse bench\n.end\n"
     assert (target / "signoff" / "channel.toml").is_file()
     assert not (target / "signoff" / "pending").exists()
+
+
+def test_copy_without_extracted_core_fails(tmp_path, monkeypatch):
+    root = project(tmp_path, {"a.spice": case("poly_cells.spice")})
+    (root / "build" / "extracted" / "csa_core_merged.spice").unlink()
+    monkeypatch.setattr(poly_tc, "ROOT", root)
+    with pytest.raises(poly_tc.PolyError):
+        poly_tc.copy_project(tmp_path / "copy", 1.0675)
 
 
 def test_copy_without_poly_fails(tmp_path, monkeypatch):
