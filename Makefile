@@ -45,11 +45,12 @@ nodeset:
 
 # Shortest benches at the crossings of the corner ranges and the poly coefficient case, outside CI
 CROSSINGS := cold_high_supply,hot_low_supply,ss_low_passives,ff_high_passives
+JOBS ?= 2
 
 crossings: deps extracted
 	@status=0; \
-	signoff sim benches/crossings.toml pulse startup margins stability --corner $(CROSSINGS) \
-	  -j 2 --out build/crossings || status=1; \
+	signoff sim benches/crossings.toml biaslaw pulse startup margins stability --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/crossings || status=1; \
 	cat build/crossings/spec/table.md || status=1; \
 	$(PYTHON) benches/poly_tc.py || status=1; \
 	exit $$status

@@ -7,6 +7,7 @@ pulse bench: gain and peaking time at 10 fC, return to baseline after 60 fC
 
 .param idark=10p
 .param q1=10f q2=60f
+.param cdet=50p
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -14,7 +15,7 @@ Vddp vddp 0 {vddp}
 Vss vss 0 0
 
 * DETECTOR
-Cdet in vss 50p
+Cdet in vss {cdet}
 Idark in vss {idark}
 Vq in nq 0
 Iq nq vss pwl(0 0 2u 0 2.01u {q1/30n} 2.03u {q1/30n} 2.04u 0
