@@ -26,7 +26,7 @@ layout:
 
 # Its extraction, with each group of parallel fingers merged for the benches
 extracted: layout
-	signoff extract signoff/csa_core.toml csa_core
+	signoff extract layout/extract.toml csa_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core_merged.spice
 
 signoff: deps extracted
