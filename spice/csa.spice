@@ -17,14 +17,33 @@ Xrfc vbc vbcf vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
 Xcfc vbcf vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF
 
 * POWER-ON BYPASS
-* por is high for about 30 us after a fast supply ramp. It shorts the filter resistors and Cf1,
-* and holds vgf low, so that the replica charges vgf up from below once it is released.
-Xrpor vdd pora vss sky130_fd_pr__res_xhigh_po_0p35 l=543  ; 4 Mohm
-Xcpor pora vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70  ; 10 pF, 40 us
-Xpi1 por pora vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long, to limit the crossing current
-Xni1 por pora vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xpi1
+* por is high while the supply rises faster than about 800 V/s and for 50 us to 75 us after a fast
+* ramp stops. It shorts the filter resistors and Cf1, and holds vgf low, so that the replica charges
+* vgf up from below once it is released. After the ramp the sense diode discharges Cs with a current
+* that falls as n UT Cs / t, so the delay does not depend on the ramp speed. The threshold comes
+* from the Mf scale chain and is zero until the bias cell has started.
+
+* SLOPE SENSE
+* Cs is a PMOS in accumulation, which stays within 1 % of 10 pF over the corners where a MIM
+* moves 12 %. Its well sits on ns, and the well junction is not in the model.
+Xcs ns vdd ns ns sky130_fd_pr__pfet_01v8 w=120 l=10 nf=12  ; 10 pF, carries Cs dVdd/dt
+Xsd ns ns vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; diode, weak inversion at the threshold
+Xsm det ns vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirrors Xsd, large for matching
+
+* THRESHOLD
+* Four copies of Xmf2 in series give 6 nA to 11 nA over the corners.
+Xth1 nth1 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20  ; as Xmf2
+Xth2 nth2 nm1 nth1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
+Xth3 nth3 nm1 nth2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
+Xth4 det nm1 nth3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
+
+* INVERTERS
+Xpi1 por det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long, to limit the crossing current
+Xni1 por det vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xpi1
 Xpi2 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gates only
 Xni2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; gates only
+
+* SWITCHES
 * Transmission gates, as the filtered gates sit between 0.6 V and 1.2 V over the corners.
 Xswn vbnd porb vbn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; gates only, minimum length
 Xswnn vbnd por vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; NMOS half, for the gates near 0.6 V
