@@ -18,30 +18,37 @@ Xcfc vbcf vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF
 
 * POWER-ON BYPASS
 * por is high while the supply rises faster than about 800 V/s and for 50 us to 75 us after a fast
-* ramp stops. It shorts the filter resistors and Cf1, and holds vgf low, so that the replica charges
-* vgf up from below once it is released. After the ramp the sense diode discharges Cs with a current
-* that falls as n UT Cs / t, so the delay does not depend on the ramp speed. The threshold comes
-* from the Mf scale chain and is zero until the bias cell has started.
+* ramp stops. It shorts the filter resistors and Cf1. After the ramp the sense diode discharges Cs
+* with a current that falls as n UT Cs / t, so the delay does not depend on the ramp speed. The
+* thresholds come from the Mf scale chain and are zero until the bias cell has started.
+* vgf is held low by a second comparator at twice the threshold, which lets go earlier, so that the
+* replica has charged vgf up from below before Cf1 is released. It must hold through the bias
+* start on a 1 ms ramp at slow, where vref overshoots and would charge vgf high.
 
 * SLOPE SENSE
 * Cs is a PMOS in accumulation, which stays within 1 % of 10 pF over the corners where a MIM
-* moves 12 %. Its well sits on ns, and the well junction is not in the model.
-Xcs ns vdd ns ns sky130_fd_pr__pfet_01v8 w=120 l=10 nf=12  ; 10 pF, carries Cs dVdd/dt
-Xsd ns ns vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; diode, weak inversion at the threshold
-Xsm det ns vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirrors Xsd, large for matching
+* moves 12 %. Its well sits on sense, and the well junction is not in the model.
+Xcs sense vdd sense sense sky130_fd_pr__pfet_01v8 w=120 l=10 nf=12  ; 10 pF, carries Cs dVdd/dt
+Xsd sense sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; diode, weak inversion at the threshold
+Xsm trip sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; mirrors Xsd, large for matching
+Xsg tripg sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as Xsm
 
-* THRESHOLD
-* Four copies of Xmf2 in series give 6 nA to 11 nA over the corners.
+* THRESHOLDS
+* Four copies of Xmf2 in series give 6 nA to 11 nA over the corners, two give twice that.
 Xth1 nth1 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20  ; as Xmf2
 Xth2 nth2 nm1 nth1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
 Xth3 nth3 nm1 nth2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
-Xth4 det nm1 nth3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
+Xth4 trip nm1 nth3 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
+Xtg1 ntg1 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20  ; as Xmf2
+Xtg2 tripg nm1 ntg1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
 
 * INVERTERS
-Xpi1 por det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long, to limit the crossing current
-Xni1 por det vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xpi1
+Xpi1 por trip vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long, to limit the crossing current
+Xni1 por trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xpi1
 Xpi2 porb por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gates only
 Xni2 porb por vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; gates only
+Xpi3 holdg tripg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as Xpi1
+Xni3 holdg tripg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as Xni1
 
 * SWITCHES
 * Transmission gates, as the filtered gates sit between 0.6 V and 1.2 V over the corners.
@@ -53,7 +60,7 @@ Xswc vbc porb vbcf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 Xswcn vbc por vbcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as Xswnn
 Xswq vbpc porb vbpcf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as Xswn
 Xswqn vbpc por vbpcf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; as Xswnn
-Xswg vgf por vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4  ; long, its leakage stays far below the scale current at 70 C
+Xswg vgf holdg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4  ; long, its leakage stays far below the scale current at 70 C
 * Cf1 reset, since Mf1 alone charges 50 pF too slowly at slow. The NMOS half carries it
 * at slow, where the input sits too close to VDD for the PMOS half.
 Xswf out porb in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; gates only
