@@ -1,8 +1,8 @@
 # Design notes
 
-These notes keep the design failures met while the first cut of the channel was built, each with its cause and fix, and the attempts on rows that are still open. Figures name the run that gave them. Runs named `signoff sim BENCH CORNER` were made with `signoff sim signoff/channel.toml BENCH --corner CORNER` on the netlists committed with the note; the whole-run figures are in the README.
+These notes keep the design failures met while the channel was built, each with its cause and fix, and the attempts on rows that were or are still open. Figures name the run that gave them. Runs named `signoff sim BENCH CORNER` were made with `signoff sim signoff/channel.toml BENCH --corner CORNER` on the netlists committed with the note; the whole-run figures are in the README.
 
-## Failures and fixes
+## Failures and fixes of the first cut
 
 ### Mf1 could not conduct at slow
 
@@ -74,39 +74,91 @@ The first noise run stopped with "no data saved for Noise analysis", because the
 
 The stability command wrote its own .spiceinit into its run folder, and ngspice reads that one before the folder signoff names, so the loop gains ran without the configuration's `option reltol=1e-4`. The command now uses the start-up lines that its caller provides and fails when there are none. The phase margins did not move by more than 0.01 degree.
 
-## Attempts on open rows
 
-### Peaking time at slow
+## Failures and fixes of the second step
 
-The window is 0.75 us to 1.25 us. res_xhigh_po and cap_mim_m3_1 move together in ngspice, so a plain R C is 1.29 times typical at slow and 0.75 times at fast, which spans 1.72 against the window's 1.67. The triode segments of the plan were dropped because they have no overdrive within the supply (see the review table).
+### Power-on bypass did not act on a slow ramp
+
+The first cut released the bypass from a 4 Mohm and 10 pF delay from vdd, which follows a 1 ms ramp, so por never asserted and the function bench gave a lock time of 424.5 us at tt (`signoff sim function --at tramp=1m`, first-cut netlists). While vddp rises, the input follows it and pushes 50 pF times the slope through Cf1, so the bypass must hold until the supply has stopped rising. The delay is now a slope detector. A 10 pF PMOS in accumulation (Xcs) from vdd into an nfet diode carries Cs dVdd/dt, a mirror of it is compared with a threshold from the Mf scale chain (four series copies of Xmf2), and por stays high while the supply rises faster than the threshold over Cs. On the first-cut bias a DC sweep gave 6.1 nA to 11.6 nA, that is 615 V/s to 1165 V/s, over the corners. After the ramp the diode current decays as n UT Cs over time in weak inversion, so the release comes 25 us to 75 us later whatever the ramp speed. The threshold is zero until the bias cell has started, which keeps por high at the start of a fast ramp. A MIM for Cs moved the threshold by 12 % over the corners, the PMOS in accumulation by under 1 %.
+
+The first sizing set the threshold in picoamperes and never released por. With vgf held until por let go, the slow corner locked 162.7 us after a 1 ms ramp (first-cut bias), because the replica charges vgf up from zero only gradually while the N-fold copies carry the input-to-vref offset through R2. vgf is now released earlier by a second comparator at twice the threshold. Dropping its hold altogether failed too, because vref overshoots at bias start on the slow ramp and charged vgf to 0.36 V, which left Mf1 weaker than the dark current.
+
+On the netlists of this step (`signoff sim function --samples 0` with `--at tramp=1u,10u --at tcharge=300u` and with tramp = 1m), the output is settled within 2 mV 60.5 us, 61.8 us and 61.4 us after a 10 us ramp at tt, slow and fast, and 85.0 us, 87.7 us and 84.3 us after a 1 ms ramp. The section draws under 20 pA at idle. On the first-cut bias the vgf comparator sat at 2370 V/s at fast, above the 1900 V/s of the 1 ms ramp, so vgf was released during that ramp, and the lock figure shows no harm from it. These thresholds were not measured again on the new bias.
+
+### Private decks without the configuration's start-up lines
+
+Scratch decks of the slope detector that did not set `ngbehavior=hsa` read 110.7 us of lock where signoff's run of the same netlist gave 162.7 us. Every later check used signoff's own start-up file.
+
+### Core offset row missed over mismatch
+
+The drawn core's own row holds vref within 5 mV of the input level over eight mismatch samples at every corner. With the replica load share of the first cut, vref sat about 3.2 mV below the input and sample 3 read -6.7 mV at slow (sigma 1.9 mV). Larger replica-side devices (16 times the area) only lowered sigma to 1.4 mV. The replica load (Xloadr and Xlcasr) was widened from 1.05 um to 1.22 um, which puts the offset at -0.08 mV, -0.35 mV and +0.48 mV at tt, slow and fast and the worst sample at -4.67 mV (slow), from `signoff sim signoff/csa_core.toml core_offset` at each corner.
+
+### Core offset bench found a dead state
+
+The core-alone bench closes the loop with a wire from outn to in. At fast its operating point search settled with in at vddp and every device off, which is a second DC solution of that loop. The bench now starts the search with in near its level (`.nodeset v(in)={0.58*vddp}`).
+
+### Guesses inside the drawn core
+
+The first extracted pulse run stopped on a `.nodeset` syntax error, because benches/nodeset.inc held guesses for nets inside the core's devices, which the extraction names differently. make_nodeset.py now leaves out the nets inside the drawn core.
+
+### Extracted runs six to eight times slower
+
+Magic extracts every finger of the input array as its own device, 1,227 in all, and a channel run with that netlist took 2 min 15 s for the pulse bench and 1 min 10 s for the noise bench at tt, against 21.8 s and 9.0 s on the schematic (`signoff sim ... --samples 0 -j 2`). The benches now simulate Magic's extraction with each group of parallel fingers merged into one device of the summed width and finger count, its junction areas kept on their own nets and every extracted capacitor kept (layout/merge_fingers.py, `make extracted`). signoff runs LVS on that netlist as well. The mismatch of a merged device follows its whole area, as the 40 units of the schematic do together. With it the pulse and noise benches take 19.0 s and 13.7 s at tt on one thread, against 15.2 s and 7.9 s on the schematic (`signoff sim ... --samples 0 -j 1`).
+
+### Layout fault build failed instead of failing LVS
+
+With the extraction inside `make layout`, the planted layout fault stopped at `signoff extract`, which refuses a layout that does not match, and signoff counts a failed build as no catch. `make layout` now draws the GDS alone, and `make extracted` extracts it through layout/extract.toml, a configuration of the core without the merged netlist, which the sign-off configurations read.
+
+### Margins bench probed devices inside the extracted core
+
+Device parameters are not reachable inside an extraction, so the margins bench printed an error on the extracted core. It now gives the folding source's and the cascode's drain-source voltages from nets, and the folding current as the input current plus the load current.
+
+## Peaking time
+
+The window is 0.75 us to 1.25 us. res_xhigh_po and cap_mim_m3_1 move together in ngspice, so a plain R C is 1.29 times typical at slow and 0.75 times at fast, which spans 1.72 against the window's 1.67. The first three attempts changed only the time constant, while every other delay of the chain (the CSA rise and the opamp poles) is a capacitance over a gm whose current came from a weak-inversion beta multiplier with a poly resistor, so the whole peaking time followed R C.
 
 | attempt | change | slow | tt | fast | run |
 |---|---|---|---|---|---|
 | 1 | tau = 0.5 us, opamp stand-ins | | 1.33 us | | pulse deck at tt only, before the opamps existed |
 | 2 | tau = 0.36 us, transistor opamps | 1.320 us | 1.029 us | 0.778 us | `signoff sim pulse` at each corner |
 | 3 | every shaping resistance scaled by 0.97 (tau = 0.35 us) to put fast at its bound | 1.292 us | 1.007 us | 0.761 us | `signoff sim pulse` at each corner |
+| 4 | bias cell with a triode nfet in place of its poly resistor (MOS-only law), tau = 0.35 us | 1.198 us | 0.995 us | 0.818 us | `signoff sim pulse --samples 0` at each corner, schematic core |
+| 5 | as 4, opamp compensation 3 pF in place of 1 pF and every shaping resistance times 0.78 | 1.208 us | 1.029 us | 0.877 us | as 4 |
+| 6 | as 4, every shaping resistance times 0.98 of the first cut (tau = 0.343 us) | 1.180 us | 0.981 us | 0.807 us | as 4 |
 
-The third attempt is kept. The ratio of slow to fast stays at 1.70, so no single time constant fits the window while the resistor and capacitor corners move together, and the row stays pending.
+The sixth attempt is kept, and the row is met at every corner. On the extracted core it reads 0.984 us at tt (`signoff sim pulse --corner tt`), and the README gives the whole run.
 
-## Crossings
+### The bias law
 
-`make crossings` runs the whole-chain pulse bench, the bias start-up bench, the margins bench and the stability bench (bare and with 50 pF) at four crossings of the corner ranges, plus the slow and fast corners with the poly temperature coefficient applied by hand (every res_xhigh_po length times 1.0675 at 0 C and 0.8925 at 70 C, about -0.25 %/K). Each crossing gets operating-point guesses from its own operating point, because the committed guesses are chosen by supply alone. The first version used the committed guesses, and at ss with 1.9 V they belonged to the fast corner and four runs stopped on sqrt errors.
+In weak inversion the first cut's reference went as UT/R, so every gm went as 1/R and every C/gm again as R C. The new bias cell keeps the weak-inversion pair (xn1 and eight units of xn2), but the degeneration is a triode nfet (xr1) whose gate is the diode of a strong-inversion nfet (xn4) fed from the same mirror. The pair sets about 70 mV across xr1, xn4 sets its overdrive, and the loop settles where the current goes as mu Cox UT^2. No poly resistor enters, so the current does not move with the resistor corner at all. A weak-inversion gm then goes as mu Cox UT, which the kit's mobility law turns into a gm that is a few percent higher at 0 C and lower at 70 C.
 
-The table below is from `make crossings` on the netlists of this commit. Every figure not listed met its limit.
+We checked the law on the bias cell alone before the channel, with a scratch deck that fed one output into a CSA input unit and another into an opamp pair device at the three corners and four crossings. The gm of the input-unit device, relative to tt, read as follows.
 
-| crossing | gain | peaking | return | worst phase margin | thinnest margin |
-|---|---|---|---|---|---|
-| ss, 0 C, 1.9 V, typical passives | 9.64 mV/fC | 1.012 us | 0.002 % | 70.4 deg (buffer) | 50 mV (buffer tail) |
-| ff, 70 C, 1.7 V, typical passives | 9.57 mV/fC | 0.992 us | 0.090 % | 72.7 deg (buffer) | 123 mV (folding source) |
-| ss, 0 C, 1.7 V, low passives | 10.48 mV/fC | 0.789 us | 0.029 % | 65.8 deg (buffer) | 33 mV (buffer tail) |
-| ff, 70 C, 1.9 V, high passives | 8.74 mV/fC | 1.241 us | 0.078 % | 76.4 deg (buffer) | 106 mV (folding source) |
-| slow with the poly coefficient | 8.63 mV/fC | 1.376 us, missed | 0.071 % | 74.7 deg (buffer) | 46 mV (buffer tail) |
-| fast with the poly coefficient | 10.65 mV/fC | 0.680 us, missed | 0.117 % | 67.6 deg (buffer) | 173 mV (buffer tail) |
+| bias cell | slow | fast | ss, 0 C, 1.9 V | ff, 70 C, 1.7 V |
+|---|---|---|---|---|
+| first cut (poly resistor) | 0.82 | 1.29 | 0.97 | 1.08 |
+| triode nfet, 4 um pair | 1.09 | 0.93 | 1.14 | 0.90 |
+| as above, with a cascode on xn2 | 1.11 | 0.92 | 1.13 | 0.91 |
+| as above, 2 um pair (kept) | 1.07 | 0.96 | 1.09 | 0.95 |
 
-The bias start-up met its rows at every crossing (0.66 us to 1.41 us, 7.3 uA to 15.4 uA). The two misses are the peaking-time spread that the pending list already carries. The first run of the crossings left the buffer tail only 13 mV of saturation margin with ss devices and low passives. The buffer pair's wells were then moved from vdd to the tail, which removes the pair's body effect and gives the 33 mV above.
+The cascode (xc2, gate on vg3) removed the supply dependence that DIBL of xn2 gave (3.6 % over 1.7 V to 1.9 V at tt), and the shorter pair flattened the temperature law. The committed bias-law bench gives the figures below (`signoff sim signoff/channel.toml biaslaw` at the corners and `signoff sim benches/crossings.toml biaslaw` at the crossings). The project row bias_gm holds the input unit within 10 % of tt.
 
-## Figures from single benches
+| figure | tt | slow | fast | ss, 0 C, 1.9 V | ff, 70 C, 1.7 V | ss, low passives | ff, high passives |
+|---|---|---|---|---|---|---|---|
+| reference current | 10.46 uA | 10.80 uA | 10.23 uA | 10.89 uA | 10.15 uA | 10.80 uA | 10.23 uA |
+| gm of a CSA input unit | 118.9 uS | +4.8 % | -2.5 % | +6.7 % | -3.9 % | +4.8 % | -2.5 % |
+| gm of an opamp pair device | 111.5 uS | +6.7 % | -9.3 % | +9.9 % | -11.4 % | +6.7 % | -9.3 % |
 
-- Stability, from the whole run in the README: CSA loop 98.3 to 103.9 degrees bare and with 50 pF, PZ stage 94.7 to 97.5, integrators 108.3 to 113.1, buffer 68.7 to 74.2.
-- Operating-point margins, `signoff sim margins` at tt, slow and fast: the thinnest is the buffer tail at tt and slow (96 mV and 44 mV) and the folding source at fast (170 mV). Every opamp pair and tail of the PZ stage and integrators has at least 100 mV at these corners.
-- After the later CSA changes, the peaking time of the third attempt reads 1.291 us, 1.005 us and 0.759 us at slow, tt and fast in the whole run.
+The opamp pair misses the 10 % aim by 1.4 % at ff, 70 C and 1.7 V. Doubling the pair's width, to bring it closer to weak inversion, did not change that (-11.2 % in the margins bench), so it was not kept. The PZ-stage pair inside the channel reads 114.2 uS at tt, +4.5 % at slow and -8.0 % at fast (margins bench).
+
+### Other trials
+
+- MOS compensation capacitors were considered for the opamps. The Miller capacitor sits between d2 and the output, which rest within a few tens of millivolts of each other, so a MOS capacitor there would be in depletion, and a fit of the four corner and crossing runs of attempt 4 gave the opamp delays only about 0.06 us of the 1 us. They stay MIM.
+- Attempt 5 moved delay from the R C poles into the opamps. The opamp pairs' gm falls 9 % at fast while the MIM rises at high passives, so at ff with high passives the opamp delay follows R C almost as much as the shaping poles, and that crossing read 1.268 us. It was dropped.
+- The CSA is unchanged, so its rise with 50 pF stays as on the first cut and the bare-input test mode does not move away from the detector path.
+
+### Start-up of the new bias cell
+
+The first version kept the old start-up, which pulls vbp into vbn. At slow the cell took 25.6 us to settle after a 1 us ramp (startup bench), because the xn2 branch conducts only once vg3 is up, and vg3 is fed from the same mirror. Injecting into vg3 left the cell in a state with vg3 at 0.5 V and no current. The injector now pulls vbp to vss, sensed on vg3, and the bench settles in 4.2 us to 5.3 us at the three corners.
+
+CROSSINGS_SECTION
