@@ -100,7 +100,7 @@ Xmf0 nm1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.9  ; about 0.5 uA
 Xmf1 nm1 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4  ; PMOS diode of the first step down
 Xmf2 nm2 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20  ; about 40 nA
 Xmf3 nm2 nm2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=2  ; wide diode, so Xmf4 copies a small share
-Xmf4 vgf nm2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20  ; scale current, 0.39 to 0.81 nA; narrower long devices fall in a bin whose ss pclm is negative
+Xmf4 vgf nm2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20  ; scale current, 0.46 to 0.67 nA; narrower long devices fall in a bin whose ss pclm is negative
 Xmfr vgf vgf vref vref sky130_fd_pr__pfet_01v8 w=4 l=1  ; Mf replica, source and well on vref
 * The Mf gates couple vgf up with v1 at power-up, and 0.5 nA takes tens of us to pull it back,
 * so the CSA stays unlocked. 2 pF to vss holds vgf low while the replica charges it up quickly.

@@ -153,7 +153,7 @@ The opamp pair misses the 10 % aim by 1.4 % at ff, 70 C and 1.7 V. Doubling the 
 
 ### Other trials
 
-- MOS compensation capacitors were considered for the opamps. The Miller capacitor sits between d2 and the output, which rest within a few tens of millivolts of each other, so a MOS capacitor there would be in depletion, and a fit of the four corner and crossing runs of attempt 4 gave the opamp delays only about 0.06 us of the 1 us. They stay MIM.
+- MOS compensation capacitors were considered for the opamps. The Miller capacitor sees 0.33 V to 0.41 V, the output above d2 (channel operating points in benches/nodeset.inc), which is below any threshold, so only a PMOS in accumulation with its well on the d2 side would serve, and its well junction would load that node. A least-squares fit of the three corners and two crossings of attempt 4 gave the opamp delays only about 0.06 us of the 1 us, so they stay MIM.
 - Attempt 5 moved delay from the R C poles into the opamps. The opamp pairs' gm falls 9 % at fast while the MIM rises at high passives, so at ff with high passives the opamp delay follows R C almost as much as the shaping poles, and that crossing read 1.268 us. It was dropped.
 - The CSA is unchanged, so its rise with 50 pF stays as on the first cut and the bare-input test mode does not move away from the detector path.
 
@@ -161,4 +161,23 @@ The opamp pair misses the 10 % aim by 1.4 % at ff, 70 C and 1.7 V. Doubling the 
 
 The first version kept the old start-up, which pulls vbp into vbn. At slow the cell took 25.6 us to settle after a 1 us ramp (startup bench), because the xn2 branch conducts only once vg3 is up, and vg3 is fed from the same mirror. Injecting into vg3 left the cell in a state with vg3 at 0.5 V and no current. The injector now pulls vbp to vss, sensed on vg3, and the bench settles in 4.2 us to 5.3 us at the three corners.
 
-CROSSINGS_SECTION
+## Crossings
+
+`make crossings` runs the bias-law, pulse, start-up, margins and stability benches through `signoff sim benches/crossings.toml`, a configuration that includes signoff/channel.toml and adds the four crossings of the corner ranges as corners of their own, and signoff judges every row there, mismatch samples included. Each crossing has operating-point guesses of its own, picked by a guess parameter that only the crossings set (the locked corners are still picked by supply). With the supply-picked guesses, ss at 0 C and 1.9 V stopped on sqrt errors in the nominal pulse run and five of eight samples. benches/poly_tc.py then runs the pulse bench on a copy of the project whose res_xhigh_po lengths, the extracted core's included, are scaled by 1.0675 at slow and 0.8925 at fast (about -0.25 %/K from 27 C), because ngspice drops the kit's temperature coefficient and a corner cannot override the sheet resistance.
+
+The table is from `make crossings JOBS=6` on the netlists of commit 4da644e with the extracted core, which took 177 s. Every row that signoff judged at the crossings was met.
+
+| crossing | gain | peaking | return | peaking over 8 samples | worst phase margin | thinnest margin | input current |
+|---|---|---|---|---|---|---|---|
+| ss, 0 C, 1.9 V, typical passives | 9.71 mV/fC | 0.962 us | 0.084 % | 0.934 us to 0.980 us | 71.7 deg (buffer) | 40 mV (buffer tail) | 269 uA |
+| ff, 70 C, 1.7 V, typical passives | 9.41 mV/fC | 1.008 us | 0.179 % | 0.981 us to 1.025 us | 72.1 deg (buffer) | 160 mV (opamp pair) | 250 uA |
+| ss, 0 C, 1.7 V, low passives | 10.35 mV/fC | 0.783 us | 0.111 % | 0.758 us to 0.799 us | 65.8 deg (buffer) | 30 mV (buffer tail) | 263 uA |
+| ff, 70 C, 1.9 V, high passives | 8.71 mV/fC | 1.216 us | 0.182 % | 1.186 us to 1.235 us | 76.7 deg (buffer) | 187 mV (opamp pair) | 256 uA |
+| slow with the poly coefficient | 8.74 mV/fC | 1.242 us | 0.156 % | not run | not run | not run | not run |
+| fast with the poly coefficient | 10.08 mV/fC | 0.753 us | 0.135 % | not run | not run | not run | not run |
+
+The bias start-up settled in 4.2 us to 4.8 us with 10.1 uA to 10.9 uA at every crossing. Over mismatch the gain stayed within 8.41 mV/fC to 10.87 mV/fC and the return within 0.90 %, the latter at ff with high passives. On the first cut the two cases with the poly coefficient read 1.376 us and 0.680 us, both outside the window, and now both lie inside it, with 8 ns and 3 ns to spare. The input branch current stays within 250 uA to 269 uA, where the first cut's moved from 193 uA to 338 uA over the locked corners.
+
+## CI time
+
+The clean-clone `.ci/run` of commit 4da644e took 9 min 44 s on this machine's 8 cores, of which the channel's `signoff run` took 348 s for its rows and the core's 24 s. The three 1 ms ramp runs of the function bench take about 95 s each.
