@@ -56,9 +56,10 @@ crossings: deps extracted
 	exit $$status
 
 # Datasheet plots, outside CI
-plots: deps
+plots: deps extracted
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || apt-get install -y -qq python3-matplotlib
 	$(PYTHON) doc/make_plots.py
+	$(PYTHON_EXE) layout/plot.py
 
 clean:
 	rm -rf build

@@ -72,7 +72,7 @@ What is not built yet stands in signoff/pending with its reason: the Python mode
 | `make test` | runs the project's own tests, builds and extracts the core, then runs `signoff run` whole on each configuration in signoff/ |
 | `make nodeset` | rewrites the operating-point guesses in benches/ after a circuit change |
 | `make crossings` | runs the shortest benches at the crossings of the corner ranges (benches/crossings.toml) and the poly-coefficient case, outside CI (`JOBS=N` for parallel runs) |
-| `make plots` | redraws the datasheet's plots in doc/ (needs python3-matplotlib) |
+| `make plots` | redraws the datasheet's plots and the plot of the drawn core in doc/ (installs python3-matplotlib) |
 
 Both `make` and `make test` install what they need from Debian's packages (python3-numpy, python3-pytest). They also need ngspice, the SKY130 kit under PDK_ROOT, Magic and Netgen, the klayout module of $PYTHON_EXE (default /opt/eda/bin/python3), and the sign-off command `signoff`, which the project does not ship. `signoff` judges every row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
