@@ -17,8 +17,8 @@ Xrfc vbc vbcf vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
 Xcfc vbcf vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF
 
 * POWER-ON BYPASS
-* por is high while the supply rises faster than about 800 V/s and for 50 us to 75 us after a fast
-* ramp stops. It shorts the filter resistors and Cf1. After the ramp the sense diode discharges Cs
+* por is high while the supply rises and for about 60 us after a 10 us ramp stops (35 us after a
+* 1 ms ramp). It shorts the filter resistors and Cf1. After the ramp the sense diode discharges Cs
 * with a current that falls as n UT Cs / t, so the delay does not depend on the ramp speed. The
 * thresholds come from the Mf scale chain and are zero until the bias cell has started.
 * vgf is held low by a second comparator at twice the threshold, which lets go earlier, so that the
@@ -34,7 +34,7 @@ Xsm trip sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 Xsg tripg sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as Xsm
 
 * THRESHOLDS
-* Four copies of Xmf2 in series give 6 nA to 11 nA over the corners, two give twice that.
+* Four copies of Xmf2 in series give about a quarter of its current, two about half.
 Xth1 nth1 nm1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20  ; as Xmf2
 Xth2 nth2 nm1 nth1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20
 Xth3 nth3 nm1 nth2 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20

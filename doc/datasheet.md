@@ -22,7 +22,7 @@ Collected electrons step the CSA output up by about 1 mV/fC. The output rests at
 
 Every amplifier is biased from one reference whose current goes as mu Cox UT^2 and follows no poly resistor, so the CSA rise and the opamp poles do not spread with the resistor corner. The reference delivers 10.2 uA to 10.8 uA over the corners (startup bench).
 
-While the supply rises, a power-on bypass shorts the CSA's bias filters and its feedback capacitor. A slope detector on vdd holds it, so it lets go only after the supply has stopped rising, with a delay that does not depend on the ramp's speed. The output is then settled within 2 mV of its resting level as follows (function bench, 10 pA of dark current).
+While the supply rises, a power-on bypass shorts the CSA's bias filters and its feedback capacitor. A slope detector on vdd holds it, so it lets go only after the supply has stopped rising, about 60 us after a 10 us ramp and 35 us after a 1 ms ramp at every corner. The output is then settled within 2 mV of its resting level as follows (function bench, 10 pA of dark current).
 
 | supply ramp | slow | tt | fast |
 |---|---|---|---|

@@ -79,7 +79,7 @@ The stability command wrote its own .spiceinit into its run folder, and ngspice 
 
 ### Power-on bypass did not act on a slow ramp
 
-The first cut released the bypass from a 4 Mohm and 10 pF delay from vdd, which follows a 1 ms ramp, so por never asserted and the function bench gave a lock time of 424.5 us at tt (`signoff sim function --at tramp=1m`, first-cut netlists). While vddp rises, the input follows it and pushes 50 pF times the slope through Cf1, so the bypass must hold until the supply has stopped rising. The delay is now a slope detector. A 10 pF PMOS in accumulation (Xcs) from vdd into an nfet diode carries Cs dVdd/dt, a mirror of it is compared with a threshold from the Mf scale chain (four series copies of Xmf2), and por stays high while the supply rises faster than the threshold over Cs. On the first-cut bias a DC sweep gave 6.1 nA to 11.6 nA, that is 615 V/s to 1165 V/s, over the corners. After the ramp the diode current decays as n UT Cs over time in weak inversion, so the release comes 25 us to 75 us later whatever the ramp speed. The threshold is zero until the bias cell has started, which keeps por high at the start of a fast ramp. A MIM for Cs moved the threshold by 12 % over the corners, the PMOS in accumulation by under 1 %.
+The first cut released the bypass from a 4 Mohm and 10 pF delay from vdd, which follows a 1 ms ramp, so por never asserted and the function bench gave a lock time of 424.5 us at tt (`signoff sim function --at tramp=1m`, first-cut netlists). While vddp rises, the input follows it and pushes 50 pF times the slope through Cf1, so the bypass must hold until the supply has stopped rising. The delay is now a slope detector. A 10 pF PMOS in accumulation (Xcs) from vdd into an nfet diode carries Cs dVdd/dt, a mirror of it is compared with a threshold from the Mf scale chain (four series copies of Xmf2), and por stays high while the supply rises faster than the threshold over Cs. On the first-cut bias a DC sweep gave 6.1 nA to 11.6 nA, that is 615 V/s to 1165 V/s, over the corners. After the ramp the diode current decays as n UT Cs over time in weak inversion, so the release does not depend on the ramp speed. On the new bias, por falls 58 us to 60 us after a 10 us ramp ends and 33 us to 35 us after a 1 ms ramp ends at tt, slow and fast (a copy of the function bench that also measures por, run through `signoff sim` with tramp = 10u and 1m). The threshold is zero until the bias cell has started, which keeps por high at the start of a fast ramp. A MIM for Cs moved the threshold by 12 % over the corners, the PMOS in accumulation by under 1 %.
 
 The first sizing set the threshold in picoamperes and never released por. With vgf held until por let go, the slow corner locked 162.7 us after a 1 ms ramp (first-cut bias), because the replica charges vgf up from zero only gradually while the N-fold copies carry the input-to-vref offset through R2. vgf is now released earlier by a second comparator at twice the threshold. Dropping its hold altogether failed too, because vref overshoots at bias start on the slow ramp and charged vgf to 0.36 V, which left Mf1 weaker than the dark current.
 
