@@ -16,7 +16,7 @@ The N-fold technique follows *Low-Power Amplifier for Readout Interface of Semic
 
 ## Results
 
-Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit 4da644e, whose netlists are those of this commit. In every bench of that run the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. No figure is from the Python model, which does not exist yet. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
+Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit b6a76cf, whose netlists, benches and configurations are those of this commit. The clean-clone run of commit 4da644e, which differs only in comments and documents, gave the same figures. In every bench of that run the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. No figure is from the Python model, which does not exist yet. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Figures that no row holds, from `signoff sim signoff/channel.toml BENCH --corner
 | output charge per mV step on vddp | 53.2 fC | | | supply |
 | output charge per mV step on vdd | 0.03 fC | | | supply |
 
-The whole `.ci/run` took 9 min 44 s on this machine's 8 cores. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,227 devices and made the pulse and noise benches six to eight times slower. At tt the merged netlist gives 1219.5 e of ENC against 1213.3 e from Magic's full netlist (`signoff sim noise --corner tt --samples 0`).
+The whole `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,227 devices and made the pulse and noise benches six to eight times slower. At tt the merged netlist gives 1219.5 e of ENC against 1213.3 e from Magic's full netlist (`signoff sim noise --corner tt --samples 0`).
 
 Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges and with the poly temperature coefficient, and doc/design_notes.md keeps its table.
 

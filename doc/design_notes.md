@@ -180,4 +180,4 @@ The bias start-up settled in 4.2 us to 4.8 us with 10.1 uA to 10.9 uA at every c
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 4da644e took 9 min 44 s on this machine's 8 cores, of which the channel's `signoff run` took 348 s for its rows and the core's 24 s. The three 1 ms ramp runs of the function bench take about 95 s each.
+The clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
