@@ -109,6 +109,10 @@ Magic extracts every finger of the input array as its own device, 1,227 in all, 
 
 With the extraction inside `make layout`, the planted layout fault stopped at `signoff extract`, which refuses a layout that does not match, and signoff counts a failed build as no catch. `make layout` now draws the GDS alone, and `make extracted` extracts it through layout/extract.toml, a configuration of the core without the merged netlist, which the sign-off configurations read.
 
+### Extraction refused before the merged netlist existed
+
+The first clean-clone run stopped at `signoff extract signoff/csa_core.toml`, because that configuration names the merged netlist as the core's extraction, and the merged netlist is made from that very extraction. The extraction now runs through layout/extract.toml, which names the layout and schematic alone.
+
 ### Margins bench probed devices inside the extracted core
 
 Device parameters are not reachable inside an extraction, so the margins bench printed an error on the extracted core. It now gives the folding source's and the cascode's drain-source voltages from nets, and the folding current as the input current plus the load current.
