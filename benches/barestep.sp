@@ -28,10 +28,10 @@ Xch in cal test out vdd vddp vss channel
 Cload out vss 10p
 
 .control
-save v(out) v(xch.v1) i(vq)
+save v(out) v(xch.xslice.v1) i(vq)
 tran 2n 20u
 let out = v(out)
-let v1 = v(xch.v1)
+let v1 = v(xch.xslice.v1)
 let iin = i(vq)
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,8 @@ bias law bench: reference current and the gm of a CSA input unit and an opamp pa
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-Xbias ib_csa ib_pz ib_int1 ib_int2 ib_buf vdd vss bias
+Xbias vbp vdd vss bias
+Xtap ib_csa ib_pz ib_int1 ib_int2 ib_buf vbp vdd bias_tap
 
 * CSA INPUT UNIT
 * The input carries 25 of the folding source's 33 reference units over 40 units,

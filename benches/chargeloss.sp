@@ -27,10 +27,10 @@ Xch in cal test out vdd vddp vss channel
 Cload out vss 10p
 
 .control
-save v(in) v(xch.v1) i(vq)
+save v(in) v(xch.xslice.v1) i(vq)
 tran 1n 5u 0 2n
 let vin = v(in)
-let v1 = v(xch.v1)
+let v1 = v(xch.xslice.v1)
 let iin = i(vq)
 set wr_singlescale
 set wr_vecnames

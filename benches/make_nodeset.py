@@ -13,7 +13,7 @@ WORK = ROOT / "build" / "nodeset"
 LOCKED = ROOT / "signoff" / "channel.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 
-LEAVES = ["bias", "csa_core", "opamp", "buffer", "test_inject"]
+LEAVES = ["bias", "bias_tap", "csa_core", "opamp", "buffer", "test_inject"]
 PARENTS = ["csa", "pz_stage", "shaper", "channel"]
 
 # The locked corners set no guess parameter, so their supplies pick them.
@@ -119,7 +119,7 @@ print all > nodes.txt
         match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
         if match:
             nodes[match[1]] = float(match[2])
-    if "xch.vref" not in nodes:
+    if "xch.xslice.vref" not in nodes:
         sys.exit(f"no channel nodes in the {corner} operating point")
     return nodes
 
@@ -134,7 +134,7 @@ def node_name(name, instance, net_in, net_out):
     return instance + name[3:]
 
 
-DRAWN = "xch.xcsa.xcore."  # extracted in the benches, so only its own nets keep their names
+DRAWN = "xch.xslice.xcsa.xcore."  # extracted in the benches, so only its own nets keep their names
 
 
 def channel_nodes(point):

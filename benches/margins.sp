@@ -25,18 +25,18 @@ Cload out vss 10p
 op
 
 * MARGIN IN MV, VDS MINUS VDSAT
-let pz_in1_mv = 1e3*(abs(@m.xch.xpz.xamp.xin1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpz.xamp.xin1.msky130_fd_pr__nfet_01v8[vdsat]))
-let pz_in2_mv = 1e3*(abs(@m.xch.xpz.xamp.xin2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpz.xamp.xin2.msky130_fd_pr__nfet_01v8[vdsat]))
-let pz_tail_mv = 1e3*(abs(@m.xch.xpz.xamp.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xpz.xamp.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
-let int1_in1_mv = 1e3*(abs(@m.xch.xshaper.xamp1.xin1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xshaper.xamp1.xin1.msky130_fd_pr__nfet_01v8[vdsat]))
-let int1_in2_mv = 1e3*(abs(@m.xch.xshaper.xamp1.xin2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xshaper.xamp1.xin2.msky130_fd_pr__nfet_01v8[vdsat]))
-let int1_tail_mv = 1e3*(abs(@m.xch.xshaper.xamp1.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xshaper.xamp1.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
-let int2_in1_mv = 1e3*(abs(@m.xch.xshaper.xamp2.xin1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xshaper.xamp2.xin1.msky130_fd_pr__nfet_01v8[vdsat]))
-let int2_in2_mv = 1e3*(abs(@m.xch.xshaper.xamp2.xin2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xshaper.xamp2.xin2.msky130_fd_pr__nfet_01v8[vdsat]))
-let int2_tail_mv = 1e3*(abs(@m.xch.xshaper.xamp2.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xshaper.xamp2.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
-let buf_in1_mv = 1e3*(abs(@m.xch.xbuffer.xin1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xbuffer.xin1.msky130_fd_pr__pfet_01v8[vdsat]))
-let buf_in2_mv = 1e3*(abs(@m.xch.xbuffer.xin2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xbuffer.xin2.msky130_fd_pr__pfet_01v8[vdsat]))
-let buf_tail_mv = 1e3*(abs(@m.xch.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+let pz_in1_mv = 1e3*(abs(@m.xch.xslice.xpz.xamp.xin1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xpz.xamp.xin1.msky130_fd_pr__nfet_01v8[vdsat]))
+let pz_in2_mv = 1e3*(abs(@m.xch.xslice.xpz.xamp.xin2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xpz.xamp.xin2.msky130_fd_pr__nfet_01v8[vdsat]))
+let pz_tail_mv = 1e3*(abs(@m.xch.xslice.xpz.xamp.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xpz.xamp.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+let int1_in1_mv = 1e3*(abs(@m.xch.xslice.xshaper.xamp1.xin1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xshaper.xamp1.xin1.msky130_fd_pr__nfet_01v8[vdsat]))
+let int1_in2_mv = 1e3*(abs(@m.xch.xslice.xshaper.xamp1.xin2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xshaper.xamp1.xin2.msky130_fd_pr__nfet_01v8[vdsat]))
+let int1_tail_mv = 1e3*(abs(@m.xch.xslice.xshaper.xamp1.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xshaper.xamp1.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+let int2_in1_mv = 1e3*(abs(@m.xch.xslice.xshaper.xamp2.xin1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xshaper.xamp2.xin1.msky130_fd_pr__nfet_01v8[vdsat]))
+let int2_in2_mv = 1e3*(abs(@m.xch.xslice.xshaper.xamp2.xin2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xshaper.xamp2.xin2.msky130_fd_pr__nfet_01v8[vdsat]))
+let int2_tail_mv = 1e3*(abs(@m.xch.xslice.xshaper.xamp2.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xshaper.xamp2.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
+let buf_in1_mv = 1e3*(abs(@m.xch.xslice.xbuffer.xin1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xslice.xbuffer.xin1.msky130_fd_pr__pfet_01v8[vdsat]))
+let buf_in2_mv = 1e3*(abs(@m.xch.xslice.xbuffer.xin2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xslice.xbuffer.xin2.msky130_fd_pr__pfet_01v8[vdsat]))
+let buf_tail_mv = 1e3*(abs(@m.xch.xslice.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xslice.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
 print pz_in1_mv pz_in2_mv pz_tail_mv int1_in1_mv int1_in2_mv int1_tail_mv int2_in1_mv int2_in2_mv int2_tail_mv
 print buf_in1_mv buf_in2_mv buf_tail_mv
 let worst_margin_mv = pz_in1_mv
@@ -79,7 +79,7 @@ print worst_margin_mv
 * vddp feeds the 40 input units and the vref replica unit alone, and the replica sits
 * at the input's level, so it is counted as one more unit.
 let input_ua = -1e6*i(vddp)*40/41
-let load_ua = 1e6*@m.xch.xcsa.xload.msky130_fd_pr__pfet_01v8[id]
+let load_ua = 1e6*@m.xch.xslice.xcsa.xload.msky130_fd_pr__pfet_01v8[id]
 let cascode_ua = load_ua
 let fold_ua = input_ua + load_ua
 print input_ua fold_ua load_ua cascode_ua
@@ -87,12 +87,12 @@ print input_ua fold_ua load_ua cascode_ua
 * CORE DRAIN VOLTAGES
 * The drawn core is simulated from its extraction, whose devices carry no model names
 * to probe, so its folding source and cascode show their drain-source voltages.
-let fold_vds_mv = 1e3*(v(xch.xcsa.xcore.x) - v(xch.xcsa.xcore.sf))
-let cascode_vds_mv = 1e3*(v(xch.v1) - v(xch.xcsa.xcore.x))
+let fold_vds_mv = 1e3*(v(xch.xslice.xcsa.xcore.x) - v(xch.xslice.xcsa.xcore.sf))
+let cascode_vds_mv = 1e3*(v(xch.xslice.v1) - v(xch.xslice.xcsa.xcore.x))
 print fold_vds_mv cascode_vds_mv
 
 * TRANSCONDUCTANCE IN US
-let gm_pz_us = 1e6*@m.xch.xpz.xamp.xin1.msky130_fd_pr__nfet_01v8[gm]
+let gm_pz_us = 1e6*@m.xch.xslice.xpz.xamp.xin1.msky130_fd_pr__nfet_01v8[gm]
 print gm_pz_us
 .endc
 .end

@@ -7,7 +7,8 @@ bias start-up from a linear supply ramp
 * SUPPLY RAMP
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
-xbias ib_csa ib_pz ib_int1 ib_int2 ib_buf vdd 0 bias
+xbias vbp vdd 0 bias
+xtap ib_csa ib_pz ib_int1 ib_int2 ib_buf vbp vdd bias_tap
 
 * DIODE LOADS
 vsense ib_csa load_csa 0

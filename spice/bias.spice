@@ -1,4 +1,4 @@
-.subckt bias ib_csa ib_pz ib_int1 ib_int2 ib_buf vdd vss
+.subckt bias vbp vdd vss
 
 * BETA MULTIPLIER
 * The degeneration is a triode nfet whose overdrive comes from a strong-inversion
@@ -20,12 +20,5 @@ xp3 vg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=23.2 as=23.2 pd=164
 xs1 start vg3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.76 ps=1.76 $ weak pull-up; at W under 0.55 um and L over 8 um the ss model has a negative pclm
 xs2 start vg3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overrides xs1 by far once vg3 is up
 xs3 vbp start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector
-
-* OUTPUTS
-xo1 ib_csa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ twice xp2, 10 uA
-xo2 ib_pz vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ twice xp2, 10 uA
-xo3 ib_int1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ twice xp2, 10 uA
-xo4 ib_int2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ twice xp2, 10 uA
-xo5 ib_buf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=8 ad=46.4 as=46.4 pd=329.28 ps=329.28 $ twice xp2, 10 uA
 
 .ends bias

@@ -1,6 +1,11 @@
 .subckt channel in cal test out vdd vddp vss
+Xbias vbp vdd vss bias
+Xtap ib_csa ib_pz ib_int1 ib_int2 ib_buf vbp vdd bias_tap
+Xslice in cal test out ib_csa ib_pz ib_int1 ib_int2 ib_buf vdd vddp vss slice
+.ends channel
 
-Xbias ib_csa ib_pz ib_int1 ib_int2 ib_buf vdd vss bias
+* The channel without its bias cell, so that an array can share one.
+.subckt slice in cal test out ib_csa ib_pz ib_int1 ib_int2 ib_buf vdd vddp vss
 Xinject cal test in vdd vss test_inject
 Xcsa in v1 pz vref ib_csa vdd vddp vss csa
 Xpz pz vref v2 ib_pz vdd vss pz_stage
@@ -15,4 +20,4 @@ Cw_vref vref vss 200f  ; runs to every stage
 Cw_v2 v2 vss 50f
 Cw_v4 v4 vss 50f
 Cw_out out vss 200f  ; to the output pad
-.ends channel
+.ends slice

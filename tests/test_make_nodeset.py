@@ -12,33 +12,33 @@ import kit  # noqa: E402
 import make_nodeset  # noqa: E402
 
 
-POINT = {"in": 1.0452, "out": 1.04159, "xch.vref": 1.0418, "xch.xcsa.vgf": 0.451, "vdd": 1.8, "xbias.start": 0.1}
+POINT = {"in": 1.0452, "out": 1.04159, "xch.xslice.vref": 1.0418, "xch.xslice.xcsa.vgf": 0.451, "vdd": 1.8, "xbias.start": 0.1}
 
 
 def test_channel_nodes_keep_the_channel_and_its_ports():
-    assert make_nodeset.channel_nodes(POINT) == ["in", "out", "xch.vref", "xch.xcsa.vgf"]
+    assert make_nodeset.channel_nodes(POINT) == ["in", "out", "xch.xslice.vref", "xch.xslice.xcsa.vgf"]
 
 
 def test_nodes_inside_the_drawn_core_are_left_out():
-    point = dict(POINT, **{"xch.xcsa.xcore.sf": 0.2, "xch.xcsa.xcore.xrsf.x0.t1": 0.19, "xch.xcsa.xrfn.x0.t1": 0.6})
-    assert make_nodeset.channel_nodes(point) == ["in", "out", "xch.vref", "xch.xcsa.vgf", "xch.xcsa.xcore.sf", "xch.xcsa.xrfn.x0.t1"]
+    point = dict(POINT, **{"xch.xslice.xcsa.xcore.sf": 0.2, "xch.xslice.xcsa.xcore.xrsf.x0.t1": 0.19, "xch.xslice.xcsa.xrfn.x0.t1": 0.6})
+    assert make_nodeset.channel_nodes(point) == ["in", "out", "xch.xslice.vref", "xch.xslice.xcsa.vgf", "xch.xslice.xcsa.xcore.sf", "xch.xslice.xcsa.xrfn.x0.t1"]
 
 
 def test_ports_map_to_the_bench_nets():
     assert make_nodeset.node_name("in", "xdet", "in_det", "out_det") == "in_det"
     assert make_nodeset.node_name("out", "xdet", "in_det", "out_det") == "out_det"
-    assert make_nodeset.node_name("xch.xcsa.vgf", "xbare", "in_bare", "out_bare") == "xbare.xcsa.vgf"
+    assert make_nodeset.node_name("xch.xslice.xcsa.vgf", "xbare", "in_bare", "out_bare") == "xbare.xslice.xcsa.vgf"
 
 
 def test_guess_files(tmp_path):
-    make_nodeset.write_guesses(tmp_path, [("in", "{1.0452}"), ("xch.xcsa.vgf", "0.451")], ["* note", ".param guess=0"])
+    make_nodeset.write_guesses(tmp_path, [("in", "{1.0452}"), ("xch.xslice.xcsa.vgf", "0.451")], ["* note", ".param guess=0"])
     channel = (tmp_path / "nodeset.inc").read_text().splitlines()
     assert channel[:2] == ["* note", ".param guess=0"]
     assert ".nodeset v(in)={1.0452}" in channel
-    assert ".nodeset v(xch.xcsa.vgf)=0.451" in channel
+    assert ".nodeset v(xch.xslice.xcsa.vgf)=0.451" in channel
     testmode = (tmp_path / "nodeset_testmode.inc").read_text()
     assert ".nodeset v(in_det)={1.0452}" in testmode
-    assert ".nodeset v(xbare.xcsa.vgf)=0.451" in testmode
+    assert ".nodeset v(xbare.xslice.xcsa.vgf)=0.451" in testmode
     assert "v(xch." not in testmode
 
 
