@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff layout extracted nodeset crossings plots deps clean
+.PHONY: all table test pytest signoff layout extracted cosim nodeset crossings plots deps clean
 
 all: table
 
@@ -29,7 +29,16 @@ extracted: layout
 	signoff extract layout/extract.toml csa_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core_merged.spice
 
-signoff: deps extracted
+# Pile-up logic for the array bench's d_cosim instance. The RTL has no timescale of its own, and
+# d_cosim hands Icarus the SPICE time in its time unit, so one is given here.
+cosim: build/cosim/pileup_cosim.vvp
+
+build/cosim/pileup_cosim.vvp: rtl/pileup.sv rtl/pileup_cosim.sv
+	mkdir -p build/cosim
+	printf '+timescale+1ns/1ps\n' > build/cosim/timescale.cf
+	iverilog -g2012 -c build/cosim/timescale.cf -s pileup_cosim -o $@ rtl/pileup_cosim.sv rtl/pileup.sv
+
+signoff: deps extracted cosim
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
