@@ -13,7 +13,7 @@ WORK = ROOT / "build" / "nodeset"
 LOCKED = ROOT / "signoff" / "channel.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 
-LEAVES = ["bias", "bias_tap", "csa_core", "opamp", "buffer", "test_inject"]
+LEAVES = ["bias", "bias_tap", "csa_core", "opamp", "buffer", "test_inject", "disc"]
 PARENTS = ["csa", "pz_stage", "shaper", "channel"]
 
 # The locked corners set no guess parameter, so their supplies pick them.
@@ -24,6 +24,14 @@ OUTPUTS = {
     "nodeset.inc": {"xch": ("in", "out")},
     "nodeset_testmode.inc": {"xdet": ("in_det", "out_det"), "xbare": ("in_bare", "out_bare")},
 }
+
+# Array benches and their channel counts, with the prefix of the array's nets in each
+ARRAY_OUTPUTS = {
+    "nodeset_disc.inc": ("", 2),
+    "nodeset_array.inc": ("xarray.", 8),
+}
+ARRAY_CELLS = ("xslice", "xdisc", "xtap")
+ARRAY_NETS = ("in", "out", "hit", "peak", "ib_csa", "ib_pz", "ib_int1_", "ib_int2_", "ib_buf", "ib_disc")
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset enable_noisy_r\n"
 
@@ -124,6 +132,51 @@ print all > nodes.txt
     return nodes
 
 
+def array_point(corner, folder=None, header=None, spice=ROOT / "spice"):
+    """Node voltages of one array channel with its discriminator and the shared bias, by name."""
+    folder = WORK / f"{corner}_array" if folder is None else folder
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    cells = "\n".join(f".include {spice / name}.spice" for name in LEAVES + PARENTS)
+    deck = f"""* array channel operating point at {corner}
+{header}
+{cells}
+Vdd vdd 0 {{vdd}}
+Vddp vddp 0 {{vddp}}
+Vss vss 0 0
+Vvth vth 0 1.2
+Cdet in0 vss 50p
+Idark in0 vss 10p
+Rcal cal vss 50
+Rtest test vss 1k
+Xbias vbp vdd vss bias
+Xtap0 ib_csa0 ib_pz0 ib_int1_0 ib_int2_0 ib_buf0 vbp vdd bias_tap
+Xtapd0 ib_disc0 vdd vdd vdd vdd vbp vdd bias_tap
+Xslice0 in0 cal test out0 ib_csa0 ib_pz0 ib_int1_0 ib_int2_0 ib_buf0 vdd vddp vss slice
+Cload out0 vss 10p
+Xdisc0 out0 hit0 peak0 vth ib_disc0 vdd vss disc
+.control
+op
+print all > nodes.txt
+.endc
+.end
+"""
+    (folder / "op.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+    nodes_file = folder / "nodes.txt"
+    if done.returncode != 0 or not nodes_file.is_file():
+        sys.exit(f"ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+
+    nodes = {}
+    for line in nodes_file.read_text().splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            nodes[match[1]] = float(match[2])
+    if "xdisc0.base" not in nodes:
+        sys.exit(f"no array nodes in the {corner} operating point")
+    return nodes
+
+
 # GUESS FILES
 
 def node_name(name, instance, net_in, net_out):
@@ -153,6 +206,49 @@ def write_guesses(folder, values, note):
         (folder / filename).write_text("\n".join(lines) + "\n")
 
 
+ARRAY_DRAWN = "xslice0.xcsa.xcore."
+
+
+def array_nodes(point):
+    """Channel 0's nodes of the array point, the bias included, without the drawn core's inner nets."""
+    kept = []
+    for name in point:
+        if name.startswith(ARRAY_DRAWN) and "." in name[len(ARRAY_DRAWN):]:
+            continue
+        if any(name.startswith(f"{cell}0.") for cell in ARRAY_CELLS) or name.startswith("xbias.") \
+                or name == "vbp" or any(name == f"{net}0" for net in ARRAY_NETS):
+            kept.append(name)
+    return sorted(kept)
+
+
+def array_node_name(name, prefix, channel):
+    """Channel 0's node renamed for channel, under the array's prefix."""
+    for cell in ARRAY_CELLS:
+        if name.startswith(f"{cell}0."):
+            return f"{prefix}{cell}{channel}.{name[len(cell) + 2:]}"
+    for net in ARRAY_NETS:
+        if name == f"{net}0":
+            if net in ("in", "out"):
+                return f"{net}{channel}"
+            return f"{prefix}{net}{channel}"
+    return prefix + name
+
+
+def write_array_guesses(folder, values, note):
+    """Every file of ARRAY_OUTPUTS in folder, from (node, value text) pairs of channel 0."""
+    for filename, (prefix, channels) in ARRAY_OUTPUTS.items():
+        lines = list(note)
+        shared = [(name, value) for name, value in values
+                  if name.startswith("xbias.") or name == "vbp"]
+        own = [(name, value) for name, value in values if (name, value) not in shared]
+        lines.append("\n* SHARED BIAS")
+        lines += [f".nodeset v({prefix}{name})={value}" for name, value in shared]
+        for channel in range(channels):
+            lines.append(f"\n* CHANNEL {channel}")
+            lines += [f".nodeset v({array_node_name(name, prefix, channel)})={value}" for name, value in own]
+        (folder / filename).write_text("\n".join(lines) + "\n")
+
+
 def main():
     try:
         locked = read_corners(LOCKED)
@@ -177,6 +273,15 @@ def main():
     write_guesses(ROOT / "benches", [(name, pick(points, numbers, name)) for name in names], note)
     for filename, instances in OUTPUTS.items():
         print(f"wrote benches/{filename}: {len(names)} nodes for {len(instances)} instances "
+              f"at {len(points)} corners")
+
+    # The hit and peak outputs are logic levels and need no guess.
+    points = {name: array_point(name, header=header) for name, header in headers.items()}
+    names = [name for name in array_nodes(points["tt"])
+             if all(name in point for point in points.values()) and name not in ("hit0", "peak0")]
+    write_array_guesses(ROOT / "benches", [(name, pick(points, numbers, name)) for name in names], note)
+    for filename, (_, channels) in ARRAY_OUTPUTS.items():
+        print(f"wrote benches/{filename}: {len(names)} nodes of one channel for {channels} channels "
               f"at {len(points)} corners")
 
 
