@@ -1,0 +1,170 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import events  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+TRUTH = CASES / "array_truth.csv"
+
+
+@pytest.fixture
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def array_case(tmp_path, name):
+    shutil.copy(CASES / f"array_{name}.txt", tmp_path / "array.txt")
+    return events.measure_array(str(tmp_path), str(TRUTH))
+
+
+# LOGIC EDGES
+
+def test_logic_edges_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    assert events.logic_edges(time, values, 0.9) == pytest.approx([0.5])
+    assert events.logic_edges(time, values, 0.9, rising=False) == pytest.approx([2.5])
+
+
+def test_supply_level_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasureError):
+        events.supply_level()
+
+
+# ARRAY
+
+def test_array_all_correct(tmp_path, supply):
+    figures = array_case(tmp_path, "good")
+    assert figures["misclassified"] == 0
+    assert figures["events"] == 9
+    assert figures["outputs"] == 9
+    assert figures["accepted"] == 6
+
+
+def test_array_swapped_flag_counts(tmp_path, supply):
+    figures = array_case(tmp_path, "swapped")
+    assert figures["misclassified"] == 1
+    assert figures["misclassified_ch0"] == 1
+
+
+def test_array_missing_output_counts(tmp_path, supply):
+    figures = array_case(tmp_path, "missing")
+    assert figures["misclassified"] == 1
+    assert figures["misclassified_ch1"] == 1
+
+
+def test_array_extra_output_counts(tmp_path, supply):
+    assert array_case(tmp_path, "extra")["misclassified"] == 1
+
+
+def test_array_late_output_is_missing_and_extra(tmp_path, supply):
+    assert array_case(tmp_path, "late")["misclassified"] == 2
+
+
+def test_array_garbled_file_fails(tmp_path, supply):
+    with pytest.raises(MeasureError):
+        array_case(tmp_path, "garbled")
+
+
+def test_array_missing_file_fails(tmp_path, supply):
+    with pytest.raises(MeasureError):
+        events.measure_array(str(tmp_path), str(TRUTH))
+
+
+def test_array_charges_must_match_the_scenario(tmp_path, supply):
+    truth = TRUTH.read_text().replace("0,2,10,accept", "0,3,10,accept")
+    (tmp_path / "truth.csv").write_text(truth)
+    shutil.copy(CASES / "array_good.txt", tmp_path / "array.txt")
+    with pytest.raises(MeasureError):
+        events.measure_array(str(tmp_path), str(tmp_path / "truth.csv"))
+
+
+def test_truth_table_rejects_an_unknown_event(tmp_path):
+    (tmp_path / "truth.csv").write_text("channel,time_us,charge_fc,event\n0,2,10,maybe\n")
+    with pytest.raises(MeasureError):
+        events.read_truth(str(tmp_path / "truth.csv"))
+
+
+def test_misclassified_pairs_in_order():
+    expected = [events.Event("pileup", 2e-6, 2e-6), events.Event("pileup", 5e-6, 5e-6),
+                events.Event("accept", 20e-6, 20e-6)]
+    right = [events.Output("pileup", 5.5e-6), events.Output("pileup", 5.6e-6),
+             events.Output("accept", 28e-6)]
+    assert events.misclassified(expected, right) == 0
+    reversed_flags = [events.Output("accept", 5.5e-6), events.Output("pileup", 5.6e-6),
+                      events.Output("pileup", 28e-6)]
+    assert events.misclassified(expected, reversed_flags) == 2
+
+
+# DISCRIMINATOR
+
+def test_disc_figures(tmp_path, supply):
+    shutil.copy(CASES / "disc_a.txt", tmp_path)
+    shutil.copy(CASES / "disc_b.txt", tmp_path)
+    figures = events.measure_disc(str(tmp_path))
+    assert figures["gain_mv_fc"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["threshold_fc"] == pytest.approx(3.573, rel=2e-3)
+    assert figures["walk_ns"] == pytest.approx(400.0, abs=1.0)
+    assert figures["pair_resolution_us"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["single_edge_errors"] == 0
+    assert figures["follower_offset_mv"] == pytest.approx(-4.0, abs=1e-3)
+    assert figures["follower_idle_mv"] == pytest.approx(-2.0, abs=1e-3)
+    assert figures["follower_last_step_mv"] == pytest.approx(-0.5, abs=1e-3)
+    assert figures["rate_edge_errors"] == 0
+
+
+def test_disc_missing_peak_counts(tmp_path, supply):
+    text = (CASES / "disc_a.txt").read_text().splitlines()
+    names = text[0].split()
+    rows = np.array([[float(x) for x in line.split()] for line in text[1:]])
+    peak = names.index("peak")
+
+    # Hold peak high through the 60 fC charge, so its turn gives no edge.
+    time = rows[:, 0]
+    rows[(time > 12.0e-6) & (time < 22.0e-6), peak] = 1.8
+    with open(tmp_path / "disc_a.txt", "w") as handle:
+        handle.write(text[0] + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    shutil.copy(CASES / "disc_b.txt", tmp_path)
+    assert events.measure_disc(str(tmp_path))["single_edge_errors"] == 1
+
+
+def test_pair_resolution_either_order():
+    spacings = [0.5e-6, 2.0e-6, 1.0e-6, 1.5e-6]
+    resolved = [False, True, True, True]
+    assert events.pair_resolution(spacings, resolved) == pytest.approx(1.0e-6)
+    assert events.pair_resolution(spacings[::-1], resolved[::-1]) == pytest.approx(1.0e-6)
+
+
+def test_pair_resolution_needs_every_wider_pair():
+    assert events.pair_resolution([0.5e-6, 1.0e-6, 1.5e-6], [True, False, True]) == pytest.approx(1.5e-6)
+
+
+def test_pair_resolution_fails_when_nothing_resolves():
+    with pytest.raises(MeasureError):
+        events.pair_resolution([0.5e-6, 1.0e-6], [False, False])
+
+
+def test_disc_missing_file_fails(tmp_path, supply):
+    shutil.copy(CASES / "disc_a.txt", tmp_path)
+    with pytest.raises(MeasureError):
+        events.measure_disc(str(tmp_path))
+
+
+def test_disc_garbled_file_fails(tmp_path, supply):
+    lines = (CASES / "disc_a.txt").read_text().splitlines()
+    lines[5] = "0.1 0.2 garbled"
+    (tmp_path / "disc_a.txt").write_text("\n".join(lines) + "\n")
+    shutil.copy(CASES / "disc_b.txt", tmp_path)
+    with pytest.raises(MeasureError):
+        events.measure_disc(str(tmp_path))
