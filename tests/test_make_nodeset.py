@@ -142,3 +142,35 @@ def evaluate(expression, guess, vdd, folder):
 def test_guess_picks_the_crossing_and_supply_picks_a_locked_corner(tmp_path, guess, vdd, expected):
     expression = make_nodeset.pick(POINTS, NUMBERS, "n")
     assert evaluate(expression, guess, vdd, tmp_path) == pytest.approx(expected)
+
+
+# ARRAY GUESSES
+
+ARRAY_POINT = {"in0": 1.045, "out0": 1.042, "hit0": 0.0, "vbp": 0.7, "vth": 1.2, "ib_int1_0": 0.69,
+               "xbias.vg3": 0.82, "xdisc0.base": 1.04, "xslice0.vref": 1.042,
+               "xslice0.xcsa.xcore.sf": 0.2, "xslice0.xcsa.xcore.xrsf.x0.t1": 0.19}
+
+
+def test_array_nodes_keep_one_channel_and_the_bias():
+    assert make_nodeset.array_nodes(ARRAY_POINT) == [
+        "hit0", "ib_int1_0", "in0", "out0", "vbp", "xbias.vg3", "xdisc0.base", "xslice0.vref", "xslice0.xcsa.xcore.sf"]
+
+
+def test_array_names_follow_the_channel_and_prefix():
+    assert make_nodeset.array_node_name("xdisc0.base", "xarray.", 5) == "xarray.xdisc5.base"
+    assert make_nodeset.array_node_name("xslice0.xcsa.vgf", "", 1) == "xslice1.xcsa.vgf"
+    assert make_nodeset.array_node_name("in0", "xarray.", 7) == "in7"
+    assert make_nodeset.array_node_name("ib_int1_0", "xarray.", 3) == "xarray.ib_int1_3"
+    assert make_nodeset.array_node_name("xbias.vg3", "xarray.", 3) == "xarray.xbias.vg3"
+
+
+def test_array_guess_files(tmp_path):
+    make_nodeset.write_array_guesses(tmp_path, [("vbp", "0.7"), ("xdisc0.base", "{1.04}"), ("out0", "1.042")],
+                                     ["* note"])
+    array = (tmp_path / "nodeset_array.inc").read_text()
+    assert array.count(".nodeset v(xarray.vbp)=0.7") == 1
+    assert ".nodeset v(xarray.xdisc7.base)={1.04}" in array
+    assert ".nodeset v(out7)=1.042" in array
+    disc = (tmp_path / "nodeset_disc.inc").read_text()
+    assert ".nodeset v(xdisc1.base)={1.04}" in disc
+    assert "xdisc2" not in disc and "xarray" not in disc
