@@ -4,41 +4,43 @@
 Xnb ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; 10 uA from a bias tap
 Xnp pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2.5 uA into the PMOS reference
 Xpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; PMOS reference, 2.5 uA
-Xns ps ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; about 130 nA for the slew reference
-Xps ps ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; wide, weak inversion, so Xft copies it by W/L
+Xns ps ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; slew reference, narrow, so above its W/L share
+Xps ps ps vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; wide, weak inversion
 
 * BASELINE FOLLOWER
 * A preamplifier ahead of a transconductor whose nA tail is the whole current into the hold
-* capacitor, so the hold node slews at exactly the same rate up and down. A pulse moves it by
-* less than 3 mV, and between pulses it settles on the resting level and not on the average.
+* capacitor, so the hold node slews at the same rate up and down. A 60 fC pulse pulls it about
+* 25 mV down, and between pulses it settles on the resting level and not on the average.
 Xfa1 fa1 in fs vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  ; weak inversion at 1 uA, gm about 30 uS
 Xfa2 fa2 base fs vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  ; matches Xfa1
 Xfat fs ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8  ; 2 uA
-Xfl1 fa1 fa1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; strong-inversion diode, gain about 5
-Xfl2 fa2 fa2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xfl1
-Xft ft ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; about 1.4 nA, the slew current
-Xfb1 base fa1 ft ft sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; well on the tail, small junction on the hold node
-Xfb2 fm fa2 ft ft sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xfb1
-Xfm1 base fm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; nA mirror
-Xfm2 fm fm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; matches Xfm1
-Xch base vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF hold, slew about 0.8 mV/us
+Xfl1 fd1 fd1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; low Vsg, so the pair stays saturated at fast
+Xfr1 fd1 fa1 vss sky130_fd_pr__res_xhigh_po_0p69 l=63.5  ; 200 kohm on the diode, gain about 6
+Xfl2 fd2 fd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; matches Xfl1
+Xfr2 fd2 fa2 vss sky130_fd_pr__res_xhigh_po_0p69 l=63.5  ; matches Xfr1
+Xft ft ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 9 nA at tt, the slew current
+Xfb1 base fa1 ft ft sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long against the drain mismatch with Xfb2, small junction on the hold node
+Xfb2 fm fa2 ft ft sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xfb1
+Xfm1 base fm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; nA mirror, long against DIBL at fast
+Xfm2 fm fm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; matches Xfm1
+Xch base vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF hold, slews about 8 mV/us
 
 * THRESHOLD STEP
 * The two sides have their own sinks and a resistor between the sources. The vth current
 * sinks from the signal side only, so the pair balances when in is R I/2 below base.
-Xrv vth nv vss sky130_fd_pr__res_xhigh_po_0p69 l=111  ; 350 kohm, 2 uA at 1.2 V
-Xnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; weak inversion, Vgs about 0.5 V
+Xrv vth nv vss sky130_fd_pr__res_xhigh_po_0p69 l=111  ; 350 kohm, 1.7 uA at 1.2 V
+Xnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; Vgs about 0.6 V
 Xhv hs1 nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; copies the vth current
-Xrh hs1 hs2 vss sky130_fd_pr__res_xhigh_po_0p69 l=6  ; 19 kohm, step 19 mV at 2 uA
+Xrh hs1 hs2 vss sky130_fd_pr__res_xhigh_po_0p69 l=6  ; 19 kohm, step 16 mV at 1.7 uA
 
 * HIT COMPARATOR
 Xh1 he1 in hs1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  ; as the opamp pair, fits the resting level at slow
 Xh2 he2 base hs2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  ; matches Xh1
 Xht1 hs1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 5 uA
 Xht2 hs2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 5 uA
-Xhl1 he1 he1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 6 uA at the trip point, small so he2 moves fast
-Xhl2 he2 he1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; matches Xhl1
-Xhc hf he2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; twice the load density against a 5 uA sink
+Xhl1 he1 he1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 6 uA at the trip point, short for a low Vsg at fast
+Xhl2 he2 he1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches Xhl1
+Xhc hf he2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; twice the load density against a 5 uA sink
 Xhk hf ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 5 uA
 Xhi1 hb hf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhi2 hb hf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
