@@ -328,12 +328,13 @@ def same_grid(*frequencies):
     return frequencies[0]
 
 
-def input_capacitance(directory):
-    vectors = enc.read_vectors(directory / "capacitance.txt", "frequency", "ihin")
+def input_capacitance(path):
+    """Total input capacitance from the current of a 1 V AC source on the input, v1 held."""
+    vectors = enc.read_vectors(path, "frequency", "ihin")
     frequency, current = vectors["frequency"], vectors["ihin"]
     band = (frequency >= 1e4) & (frequency <= 1e5)
     if not np.iscomplexobj(current) or not np.any(band):
-        raise BenchError("capacitance.txt has no complex current between 10 kHz and 100 kHz")
+        raise BenchError(f"{path} has no complex current between 10 kHz and 100 kHz")
     return float(np.median(np.abs(current.imag[band]) / (2 * np.pi * frequency[band])))
 
 
@@ -356,7 +357,7 @@ def fit_parameters(directory, unit_folder, unit, units, unit_op, temperature, co
                            for name in ("csa_noise.txt", "csa_ac.txt", "later_ac.txt", "later_noise.txt")],
               unit_frequency)
 
-    ct = input_capacitance(directory)
+    ct = input_capacitance(directory / "capacitance.txt")
     gain, gain_square, gain_cube = gain_curve(directory)
     transfer = csa_transfer * later_transfer
     weight = transfer / gain

@@ -247,9 +247,12 @@ def fit_gain(charges, amplitudes):
         raise ModelError("the gain curve needs at least four charges")
     if np.any(charges <= 0) or np.any(amplitudes <= 0):
         raise ModelError("charges and amplitudes must be positive")
-    matrix = np.column_stack([charges, charges ** 2, charges ** 3])
+    # The fit runs in fC, since powers of charges in coulombs span more than the solver resolves.
+    unit = 1e-15
+    scaled = charges / unit
+    matrix = np.column_stack([scaled, scaled ** 2, scaled ** 3])
     coefficients, *_ = np.linalg.lstsq(matrix, amplitudes, rcond=None)
-    return tuple(float(value) for value in coefficients)
+    return tuple(float(value) / unit ** power for power, value in enumerate(coefficients, start=1))
 
 
 def amplitude(parameters, charge):
