@@ -9,8 +9,8 @@ CORNER ?= tt
 all: table
 
 deps:
-	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
-	  (apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest)
+	@$(PYTHON) -c 'import numpy, scipy, pytest' 2>/dev/null || \
+	  (apt-get update -qq && apt-get install -y -qq python3-numpy python3-scipy python3-pytest)
 
 table: deps extracted
 	@for bench in $(BENCHES); do \
@@ -59,6 +59,7 @@ crossings: deps extracted
 plots: deps extracted
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || apt-get install -y -qq python3-matplotlib
 	$(PYTHON) doc/make_plots.py
+	$(PYTHON) model/trade.py
 	$(PYTHON_EXE) layout/plot.py
 
 clean:

@@ -295,8 +295,8 @@ def design_current(parameters):
     return parameters.units * parameters.unit_current
 
 
-def enc_trade(parameters, area, current):
-    """Model ENC in electrons with the input array scaled to a gate area (um^2) and a branch current (A)."""
+def trade_terms(parameters, area, current):
+    """Model ENC terms in electrons with the input array scaled to a gate area (um^2) and a branch current (A)."""
     area = np.asarray(area, float)
     current = np.asarray(current, float)
     ratio = area / design_area(parameters)
@@ -309,6 +309,18 @@ def enc_trade(parameters, area, current):
     flicker = parameters.input_flicker / ratio + rest_flicker
 
     integrals = parameters.integrals
-    square = ct ** 2 * (white * integrals.white + flicker * integrals.flicker) \
-        + parameters.parallel * integrals.parallel + parameters.parallel_flicker * integrals.parallel_flicker
-    return np.sqrt(square) / ELECTRON
+    squares = {
+        "white": ct ** 2 * white * integrals.white,
+        "flicker": ct ** 2 * flicker * integrals.flicker
+        + parameters.parallel_flicker * integrals.parallel_flicker,
+        "parallel": parameters.parallel * integrals.parallel,
+    }
+    shape = np.broadcast(ratio, current).shape
+    squares = {name: np.broadcast_to(value, shape) for name, value in squares.items()}
+    terms = {name: np.sqrt(value) / ELECTRON for name, value in squares.items()}
+    terms["total"] = np.sqrt(sum(squares.values())) / ELECTRON
+    return terms
+
+
+def enc_trade(parameters, area, current):
+    return trade_terms(parameters, area, current)["total"]
