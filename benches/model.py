@@ -95,17 +95,19 @@ def flatten(cells, top):
 
 
 def channel_blocks():
-    """The channel's instances and wire loads at the top level, with its own port names."""
+    """The channel's instances and wire loads at the top level, and the instances opened for it."""
     cells = subcircuits((SPICE / "channel.spice").read_text())
     if "channel" not in cells:
         raise BenchError("spice/channel.spice has no channel subcircuit")
-    opened = [name for name in cells if name != "channel"]
+    _, body = cells["channel"]
+    opened = [fields[0].lower() for fields in body
+              if fields[0][0].lower() == "x" and [field for field in fields if "=" not in field][-1].lower() in cells]
     return flatten(cells, "channel"), opened
 
 
 def nodesets(opened):
     """The benches' operating-point guesses, renamed for the opened channel."""
-    prefixes = [f"xch.x{name}." for name in opened] + ["xch."]
+    prefixes = [f"xch.{instance}." for instance in opened] + ["xch."]
     lines = []
     for line in NODESET.read_text().splitlines():
         for prefix in prefixes:
@@ -146,7 +148,6 @@ def charge_source():
 
 def blocks_deck(header, cells, parents, blocks, guesses):
     stop = 2e-6 + len(CHARGES) * SPACING
-    sweep = SWEEP
     return "\n".join([
         "model bench: noise, input capacitance, transfer and gain of the channel blocks",
         f".include {header}",
@@ -191,7 +192,7 @@ def blocks_deck(header, cells, parents, blocks, guesses):
         "* CSA series noise",
         f"alter @chin[capacitance] = {HOLD}",
         "alter @vhin[acmag] = 1",
-        f"noise v(v1) vhin {sweep}",
+        f"noise v(v1) vhin {SWEEP}",
         "setplot noise1",
         "wrdata series.txt inoise_spectrum",
         "",
@@ -206,10 +207,10 @@ def blocks_deck(header, cells, parents, blocks, guesses):
         "",
         "* CSA closed loop on 50 pF",
         "alter @iq[acmag] = 1",
-        f"ac {sweep}",
+        f"ac {SWEEP}",
         "let csa = v(v1)",
         "wrdata csa_ac.txt csa",
-        f"noise v(v1) iq {sweep}",
+        f"noise v(v1) iq {SWEEP}",
         "setplot noise3",
         "wrdata csa_noise.txt inoise_spectrum",
         "alter @iq[acmag] = 0",
@@ -217,10 +218,10 @@ def blocks_deck(header, cells, parents, blocks, guesses):
         "* later stages",
         f"alter @chv1[capacitance] = {HOLD}",
         "alter @vhv1[acmag] = 1",
-        f"ac {sweep}",
+        f"ac {SWEEP}",
         "let later = v(out)",
         "wrdata later_ac.txt later",
-        f"noise v(out) vhv1 {sweep}",
+        f"noise v(out) vhv1 {SWEEP}",
         "setplot noise5",
         "wrdata later_noise.txt onoise_spectrum",
         "alter @vhv1[acmag] = 0",

@@ -227,10 +227,6 @@ def enc_terms(parameters):
     return terms
 
 
-def largest_term(terms):
-    return max(("white", "flicker", "parallel"), key=lambda name: terms[name])
-
-
 def enc_error_pct(model, transistor):
     if transistor <= 0:
         raise ModelError(f"transistor ENC {transistor:g} e is not positive")

@@ -103,12 +103,6 @@ def test_white_term_follows_textbook_formula():
     assert terms["flicker"] == 0 and terms["parallel"] == 0
 
 
-@pytest.mark.parametrize("white, parallel, largest", [(3e-18, 1e-28, "white"), (1e-20, 1e-24, "parallel")])
-def test_largest_term_in_both_orders(white, parallel, largest):
-    terms = enc.enc_terms(parameters(white=white, parallel=parallel, flicker=0.0, parallel_flicker=0.0))
-    assert enc.largest_term(terms) == largest
-
-
 @pytest.mark.parametrize("model, transistor", [(1300.0, 1200.0), (1100.0, 1200.0)])
 def test_error_is_positive_on_both_sides(model, transistor):
     close(enc.enc_error_pct(model, transistor), 100 / 12, 1e-9)
