@@ -294,7 +294,9 @@ def simulate(folder, name, text):
     run = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / (Path(name).stem + ".log")).write_text(log)
-    failed = [line for line in log.splitlines() if "error" in line.lower()]
+    # ngspice exits 0 after a failed control line, and a missing vector is only a warning.
+    failed = [line for line in log.splitlines()
+              if "error" in line.lower() or line.lower().startswith("warning from checkvalid")]
     if run.returncode != 0 or failed:
         raise BenchError(f"{folder / name}: ngspice failed: {failed[0] if failed else run.returncode}")
     return log

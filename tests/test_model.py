@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -213,3 +214,32 @@ def test_flatten_refuses_a_net_clash():
     cells = bench.subcircuits((CASES / "model_flatten.spice").read_text())
     with pytest.raises(bench.BenchError):
         bench.flatten(cells, "clashing")
+
+
+def test_operating_point_needs_every_value():
+    log = "model_op vin 1.04\nmodel_op vx nan\n"
+    assert bench.operating_point(log, "vin")["vin"] == 1.04
+    with pytest.raises(bench.BenchError):
+        bench.operating_point(log, "vin", "vx")
+    with pytest.raises(bench.BenchError):
+        bench.operating_point(log, "ivddp")
+
+
+def test_init_without_noisy_resistors_fails(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        bench.check_init(tmp_path)
+
+
+def test_failed_simulation_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(bench.BenchError):
+        bench.simulate(tmp_path, "broken.sp", "broken deck\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
+
+
+def test_bench_without_its_environment_exits_non_zero(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")], cwd=ROOT,
+                          env={"PATH": "/usr/bin:/bin", "HOME": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
