@@ -7,6 +7,7 @@ noise bench: ENC at 50 pF and 10 pA from .noise, gain from a 10 fC charge
 
 .param idark=10p
 .param qcal=10f
+.param cdet=50p
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ Vss vss 0 0
 * A current source is silent in .noise, so the dark current's shot noise 2qI comes
 * from a resistor of 2kT/(qI) returned to an AC ground that sits at the input's
 * own DC level and so carries no DC current.
-Cdet in vss 50p
+Cdet in vss {cdet}
 Idark in vss {idark}
 Rshot in nshot r={2*1.380649e-23*(temper+273.15)/(1.602176634e-19*idark)}
 Cshot nshot vss 1

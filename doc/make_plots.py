@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Draws the datasheet's plots in doc/ from pulse, linearity and noise runs of signoff sim."""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,22 +18,30 @@ import measure  # noqa: E402
 CONFIG = "signoff/channel.toml"
 CORNERS = ["slow", "tt", "fast"]
 SIZE = (6, 3.6)
+CDET_SWEEP = ["0", "10p", "25p", "50p", "75p", "100p"]
 
 
-def simulate(bench, corner):
-    # signoff sim exits non-zero when a row is missed, so the run is judged by its figure line.
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
-                          capture_output=True, text=True)
-    lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}: ")]
-    if not lines or "=" not in lines[0]:
+def simulate(bench, corner, at=None):
+    # signoff sim exits non-zero when a row is missed, so the run is judged by its figure lines.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "2"]
+    if at:
+        command += ["--at", at]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}") and "=" in line]
+    if not lines:
         sys.exit(f"signoff sim {bench} --corner {corner} gave no figures:\n{done.stdout}{done.stderr}")
-    return ROOT / "build" / "signoff" / f"channel.sim.{bench}" / "spec" / bench / corner
+    return ROOT / "build" / "signoff" / f"channel.sim.{bench}" / "spec" / bench, lines
+
+
+def run_folder(bench, corner):
+    folder, _ = simulate(bench, corner)
+    return folder / corner
 
 
 def pulse_plot():
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        data = measure.load(simulate("pulse", corner), "pulse.txt", "out", "iin")
+        data = measure.load(run_folder("pulse", corner), "pulse.txt", "out", "iin")
         time, out = data["time"], data["out"]
         first = measure.find_pulses(time, data["iin"])[0]
         baseline = measure.mean_between(time, out, first.start - measure.BASELINE_WINDOW, first.start)
@@ -48,7 +57,7 @@ def pulse_plot():
 
 
 def linearity_plot():
-    data = measure.load(simulate("linearity", "tt"), "linearity.txt", "out", "iin")
+    data = measure.load(run_folder("linearity", "tt"), "linearity.txt", "out", "iin")
     pulses = measure.find_pulses(data["time"], data["iin"])
     responses = measure.pulse_responses(data["time"], data["out"], pulses, measure.NEGATIVE)
     charges = np.array([pulse.charge for pulse in pulses]) * 1e15
@@ -72,7 +81,7 @@ def linearity_plot():
 def noise_plot():
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        data = measure.load(simulate("noise", corner), "noise.txt", "onoise_spectrum")
+        data = measure.load(run_folder("noise", corner), "noise.txt", "onoise_spectrum")
         axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e6, label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (uV/rtHz)")
@@ -83,7 +92,47 @@ def noise_plot():
     figure.savefig(ROOT / "doc" / "noise.png", dpi=100)
 
 
+def picofarads(text):
+    match = re.fullmatch(r"([0-9.]+)(p?)", text)
+    if not match:
+        sys.exit(f"unreadable capacitance {text}")
+    return float(match[1]) * (1.0 if match[2] else 1e12)
+
+
+def figure_values(lines, name):
+    """{detector capacitance in pF: figure} from the sweep's figure lines."""
+    values = {}
+    for line in lines:
+        match = re.match(r"^\S+ \S+ cdet=(\S+): (.*)$", line)
+        figures = dict(item.split("=") for item in match[2].split(", ")) if match else {}
+        if name not in figures:
+            sys.exit(f"no {name} in: {line}")
+        values[picofarads(match[1])] = float(figures[name])
+    return values
+
+
+def enc_detector_plot():
+    _, lines = simulate("noise", "tt", "cdet=" + ",".join(CDET_SWEEP))
+    enc = figure_values(lines, "enc_e")
+    cdet = np.array(sorted(enc))
+    values = np.array([enc[c] for c in cdet])
+    slope, offset = np.polyfit(cdet, values, 1)
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(cdet, values, "o-", label="noise bench")
+    axes.plot(cdet, slope * cdet + offset, "--", label=f"{offset:.0f} e + {slope:.1f} e/pF")
+    axes.set_xlabel("detector capacitance (pF)")
+    axes.set_ylabel("ENC (e rms)")
+    axes.set_title("ENC against detector capacitance, tt, 10 pA")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "enc_detector.png", dpi=100)
+    print("enc_detector: " + ", ".join(f"{c:g} pF {v:.0f} e" for c, v in zip(cdet, values)) + f", slope {slope:.2f} e/pF")
+
+
 if __name__ == "__main__":
+    enc_detector_plot()
     pulse_plot()
     linearity_plot()
     noise_plot()
