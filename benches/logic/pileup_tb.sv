@@ -65,25 +65,25 @@ module pileup_tb;
         || t_fall < t_rise + 150.0) begin
       $display("plan error: channel %0d event %0d at %0.1f ns", c, event_count[c], t_rise);
       plan_errors++;
-      return;
-    end
-    rise_time[index] = off_edge(t_rise);
-    fall_time[index] = off_edge(t_fall);
-    peak_count[index] = peaks;
-    finish = fall_time[index];
-    for (int p = 0; p < peaks; p++) begin
-      peak_rise_time[index*MAX_PEAKS+p] = off_edge(starts[p]);
-      peak_fall_time[index*MAX_PEAKS+p] = off_edge(starts[p] + width);
-      finish = max_real(finish, peak_fall_time[index*MAX_PEAKS+p]);
-      if (starts[p] <= t_rise || starts[p] >= t_fall || width < 150.0
-          || (p > 0 && starts[p] < starts[p-1] + width + 300.0)) begin
-        $display("plan error: channel %0d peak %0d at %0.1f ns", c, p, starts[p]);
-        plan_errors++;
+    end else begin
+      rise_time[index] = off_edge(t_rise);
+      fall_time[index] = off_edge(t_fall);
+      peak_count[index] = peaks;
+      finish = fall_time[index];
+      for (int p = 0; p < peaks; p++) begin
+        peak_rise_time[index*MAX_PEAKS+p] = off_edge(starts[p]);
+        peak_fall_time[index*MAX_PEAKS+p] = off_edge(starts[p] + width);
+        finish = max_real(finish, peak_fall_time[index*MAX_PEAKS+p]);
+        if (starts[p] <= t_rise || starts[p] >= t_fall || width < 150.0
+            || (p > 0 && starts[p] < starts[p-1] + width + 300.0)) begin
+          $display("plan error: channel %0d peak %0d at %0.1f ns", c, p, starts[p]);
+          plan_errors++;
+        end
       end
+      busy_until[c] = finish + 300.0;
+      plan_end = max_real(plan_end, finish);
+      event_count[c]++;
     end
-    busy_until[c] = finish + 300.0;
-    plan_end = max_real(plan_end, finish);
-    event_count[c]++;
   endtask
 
   // Peaks spread evenly over the time over threshold
@@ -97,11 +97,9 @@ module pileup_tb;
   endtask
 
   // DIRECTED SEQUENCES
-  real pair_gaps [0:8] = '{6.9 * US, 7.0 * US, 7.1 * US, 8.0 * US,
-                           7.0 * US + 30.0, 7.0 * US - 30.0, 7.1 * US - 60.0, 6.9 * US + 60.0, 7.0 * US + 95.0};
-
   task automatic plan_directed(input real start);
     real t;
+    real gaps [0:8];
 
     // isolated events, one with a time over threshold longer than the window
     t = start;
@@ -122,10 +120,19 @@ module pileup_tb;
     end
 
     // pairs either side of the window, at the same and at other clock phases
+    gaps[0] = 6.9 * US;
+    gaps[1] = 7.0 * US;
+    gaps[2] = 7.1 * US;
+    gaps[3] = 8.0 * US;
+    gaps[4] = 7.0 * US + 30.0;
+    gaps[5] = 7.0 * US - 30.0;
+    gaps[6] = 7.1 * US - 60.0;
+    gaps[7] = 6.9 * US + 60.0;
+    gaps[8] = 7.0 * US + 95.0;
     t = start;
-    foreach (pair_gaps[k]) begin
+    for (int k = 0; k < 9; k++) begin
       add_pulse(2, t, 1.0 * US, 1);
-      add_pulse(2, t + pair_gaps[k], 1.0 * US, 1);
+      add_pulse(2, t + gaps[k], 1.0 * US, 1);
       t = t + 20.0 * US + 11.3;
     end
 
