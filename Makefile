@@ -4,13 +4,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff layout extracted nodeset crossings plots deps clean
+.PHONY: all table test pytest signoff layout extracted nodeset crossings plots deps logic flow clean
 
 all: table
 
 deps:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
 	  (apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest)
+	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
 
 table: deps extracted
 	@for bench in $(BENCHES); do \
@@ -60,6 +61,13 @@ plots: deps extracted
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || apt-get install -y -qq python3-matplotlib
 	$(PYTHON) doc/make_plots.py
 	$(PYTHON_EXE) layout/plot.py
+
+# Pile-up logic in Icarus, and its OpenROAD flow (about 4 minutes)
+logic: deps
+	signoff sim signoff/channel.toml logic
+
+flow: deps
+	signoff sim signoff/channel.toml flow
 
 clean:
 	rm -rf build
