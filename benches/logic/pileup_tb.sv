@@ -319,7 +319,7 @@ module pileup_tb;
     #(plan_end - $realtime + (WINDOW + 4 * LATE) * PERIOD);
 
     for (int c = 0; c < CHANNELS; c++) check_channel(c);
-    failures += unknown_outputs + overflow + plan_errors;
+    failures += unknown_outputs + overflow + plan_errors + (events_total == 0);
     $display("events = %0d", events_total);
     $display("piled = %0d", piled_total);
     $display("unknown = %0d", unknown_outputs);
