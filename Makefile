@@ -1,7 +1,7 @@
 PYTHON := /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw
+BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw model
 CORNER ?= tt
 
 .PHONY: all table test pytest signoff layout extracted nodeset crossings plots deps logic flow clean
