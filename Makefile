@@ -1,10 +1,10 @@
 PYTHON := /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw model
+BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw model disc array
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff layout extracted cosim nodeset crossings plots deps logic flow clean
+.PHONY: all table test pytest signoff layout extracted cosim nodeset crossings array-mismatch plots deps logic flow clean
 
 all: table
 
@@ -13,7 +13,7 @@ deps:
 	  (apt-get update -qq && apt-get install -y -qq python3-numpy python3-scipy python3-pytest)
 	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
 
-table: deps extracted
+table: deps extracted cosim
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
 	done
@@ -59,11 +59,15 @@ JOBS ?= 2
 
 crossings: deps extracted
 	@status=0; \
-	signoff sim benches/crossings.toml biaslaw pulse startup margins stability --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml biaslaw pulse startup margins stability disc --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings || status=1; \
 	cat build/crossings/spec/table.md || status=1; \
 	$(PYTHON) benches/poly_tc.py || status=1; \
 	exit $$status
+
+# The array over eight mismatch samples at tt, outside CI
+array-mismatch: deps extracted cosim
+	signoff sim benches/array_mismatch.toml array --corner tt --samples 8 -j $(JOBS) --out build/array_mismatch
 
 # Datasheet plots, outside CI
 plots: deps extracted

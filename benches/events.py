@@ -18,8 +18,9 @@ EVENT_DEADLINE = 10e-6  # after the last charge of an event, by which its flag m
 CHARGE_TIME_TOLERANCE = 50e-9
 CHARGE_TOLERANCE = 0.05
 FLAGS = ("accept", "pileup")
+CLOCK_PERIOD = 100e-9  # of the logic in the array bench
 
-Event = namedtuple("Event", "flag first last")
+Event = namedtuple("Event", "flag first last charges", defaults=(1,))
 Output = namedtuple("Output", "flag time")
 
 
@@ -224,8 +225,8 @@ def expected_events(rows):
     events = []
     for time, _, event in rows:
         if event == "same":
-            flag, first, _ = events[-1]
-            events[-1] = Event(flag, first, time)
+            flag, first, _, charges = events[-1]
+            events[-1] = Event(flag, first, time, charges + 1)
         else:
             events.append(Event(event, time, time))
     return events
@@ -249,9 +250,25 @@ def check_charges(channel, time, current, rows):
                                f"{start * 1e6:.3f} us, scenario has {charge * 1e15:.3g} fC")
 
 
+def flag_pulses(time, values, level):
+    """Start times of the one-cycle flags, with a flag held high for n cycles counted n times.
+
+    The logic owes a flag to each event, so two events flagged together give two
+    cycles back to back.
+    """
+    starts = []
+    falls = logic_edges(time, values, level, rising=False)
+    for rise in logic_edges(time, values, level):
+        later = falls[falls > rise]
+        width = (later[0] if later.size else time[-1]) - rise
+        cycles = max(1, int(round(width / CLOCK_PERIOD)))
+        starts += [float(rise) + cycle * CLOCK_PERIOD for cycle in range(cycles)]
+    return starts
+
+
 def observed_outputs(time, accept, pileup, level):
-    outputs = [Output("accept", float(t)) for t in logic_edges(time, accept, level)]
-    outputs += [Output("pileup", float(t)) for t in logic_edges(time, pileup, level)]
+    outputs = [Output("accept", t) for t in flag_pulses(time, accept, level)]
+    outputs += [Output("pileup", t) for t in flag_pulses(time, pileup, level)]
     return sorted(outputs, key=lambda output: output.time)
 
 
@@ -259,17 +276,24 @@ def misclassified(events, outputs):
     """Fewest missing, extra and wrongly flagged outputs that pair the two sequences in order.
 
     An output can only belong to an event whose first charge came before it and
-    whose last charge came no more than EVENT_DEADLINE before it.
+    whose last charge came no more than EVENT_DEADLINE before it. An event of
+    several charges (rows marked same) may take one output, or one for each charge
+    where the discriminator resolved them as separate hits.
     """
     rows, columns = len(events) + 1, len(outputs) + 1
     cost = np.zeros((rows, columns), int)
     cost[:, 0] = np.arange(rows)
     cost[0, :] = np.arange(columns)
     for i, event in enumerate(events, start=1):
-        for j, output in enumerate(outputs, start=1):
+        for j in range(1, columns):
             best = min(cost[i - 1, j], cost[i, j - 1]) + 1
-            if event.first < output.time <= event.last + EVENT_DEADLINE:
-                best = min(best, cost[i - 1, j - 1] + (output.flag != event.flag))
+            wrong = 0
+            for taken in range(1, min(event.charges, j) + 1):
+                output = outputs[j - taken]
+                if not event.first < output.time <= event.last + EVENT_DEADLINE:
+                    break
+                wrong += output.flag != event.flag
+                best = min(best, cost[i - 1, j - taken] + wrong)
             cost[i, j] = best
     return int(cost[-1, -1])
 

@@ -88,6 +88,38 @@ def test_array_charges_must_match_the_scenario(tmp_path, supply):
         events.measure_array(str(tmp_path), str(tmp_path / "truth.csv"))
 
 
+def test_flag_held_two_cycles_counts_twice():
+    time = np.array([0.0, 1.0e-6, 1.001e-6, 1.201e-6, 1.202e-6, 2.0e-6, 2.001e-6, 2.101e-6, 2.102e-6])
+    values = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8, 0.0])
+    starts = events.flag_pulses(time, values, 0.9)
+    assert starts == pytest.approx([1.0005e-6, 1.1005e-6, 2.0005e-6])
+
+
+def test_charges_in_one_event_take_one_or_two_outputs():
+    expected = [events.Event("pileup", 2e-6, 4e-6, 2), events.Event("accept", 20e-6, 20e-6)]
+    one = [events.Output("pileup", 4.6e-6), events.Output("accept", 27.6e-6)]
+    two = [events.Output("pileup", 4.6e-6), events.Output("pileup", 4.7e-6),
+           events.Output("accept", 27.6e-6)]
+    three = [events.Output("pileup", 4.6e-6), events.Output("pileup", 4.7e-6),
+             events.Output("pileup", 4.8e-6), events.Output("accept", 27.6e-6)]
+    assert events.misclassified(expected, one) == 0
+    assert events.misclassified(expected, two) == 0
+    assert events.misclassified(expected, three) == 1
+
+
+def test_single_event_takes_one_output_only():
+    expected = [events.Event("pileup", 2e-6, 2e-6), events.Event("pileup", 5e-6, 5e-6)]
+    both_late = [events.Output("pileup", 5.6e-6), events.Output("pileup", 5.7e-6)]
+    assert events.misclassified(expected, both_late) == 0
+    assert events.misclassified(expected[:1], both_late) == 1
+
+
+def test_expected_events_join_same_rows():
+    rows = [(2e-6, 20e-15, "pileup"), (4e-6, 20e-15, "same"), (20e-6, 10e-15, "accept")]
+    assert events.expected_events(rows) == [events.Event("pileup", 2e-6, 4e-6, 2),
+                                            events.Event("accept", 20e-6, 20e-6, 1)]
+
+
 def test_truth_table_rejects_an_unknown_event(tmp_path):
     (tmp_path / "truth.csv").write_text("channel,time_us,charge_fc,event\n0,2,10,maybe\n")
     with pytest.raises(MeasureError):
