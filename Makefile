@@ -1,10 +1,10 @@
 PYTHON := /usr/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw model
+BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw model disc array
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff layout extracted nodeset crossings plots deps logic flow clean
+.PHONY: all table test pytest signoff layout extracted cosim nodeset crossings array-mismatch plots deps logic flow clean
 
 all: table
 
@@ -13,7 +13,7 @@ deps:
 	  (apt-get update -qq && apt-get install -y -qq python3-numpy python3-scipy python3-pytest)
 	@command -v iverilog >/dev/null || (apt-get update -qq && apt-get install -y -qq iverilog)
 
-table: deps extracted
+table: deps extracted cosim
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/channel.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
 	done
@@ -30,7 +30,16 @@ extracted: layout
 	signoff extract layout/extract.toml csa_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core_merged.spice
 
-signoff: deps extracted
+# Pile-up logic for the array bench's d_cosim instance. The RTL has no timescale of its own, and
+# d_cosim hands Icarus the SPICE time in its time unit, so one is given here.
+cosim: build/cosim/pileup_cosim.vvp
+
+build/cosim/pileup_cosim.vvp: rtl/pileup.sv rtl/pileup_cosim.sv
+	mkdir -p build/cosim
+	printf '+timescale+1ns/1ps\n' > build/cosim/timescale.cf
+	iverilog -g2012 -c build/cosim/timescale.cf -s pileup_cosim -o $@ rtl/pileup_cosim.sv rtl/pileup.sv
+
+signoff: deps extracted cosim
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -50,11 +59,15 @@ JOBS ?= 2
 
 crossings: deps extracted
 	@status=0; \
-	signoff sim benches/crossings.toml biaslaw pulse startup margins stability --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml biaslaw pulse startup margins stability disc --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings || status=1; \
 	cat build/crossings/spec/table.md || status=1; \
 	$(PYTHON) benches/poly_tc.py || status=1; \
 	exit $$status
+
+# The array over eight mismatch samples at tt, outside CI
+array-mismatch: deps extracted cosim
+	signoff sim benches/array_mismatch.toml array --corner tt --samples 8 -j $(JOBS) --out build/array_mismatch
 
 # Datasheet plots, outside CI
 plots: deps extracted
