@@ -92,6 +92,23 @@ def pick(points, numbers, name):
 
 # OPERATING POINT
 
+def run_op(folder, deck, corner, probe):
+    """Runs an operating-point deck in folder and returns its node voltages, which must hold probe."""
+    (folder / "op.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
+    nodes_file = folder / "nodes.txt"
+    if done.returncode != 0 or not nodes_file.is_file():
+        sys.exit(f"ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+
+    nodes = {}
+    for line in nodes_file.read_text().splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            nodes[match[1]] = float(match[2])
+    if probe not in nodes:
+        sys.exit(f"no {probe} in the {corner} operating point")
+    return nodes
+
 def operating_point(corner, folder=None, header=None, spice=ROOT / "spice"):
     """Node voltages of the channel bench at a corner, by name."""
     folder = WORK / corner if folder is None else folder
@@ -116,20 +133,7 @@ print all > nodes.txt
 .endc
 .end
 """
-    (folder / "op.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-    nodes_file = folder / "nodes.txt"
-    if done.returncode != 0 or not nodes_file.is_file():
-        sys.exit(f"ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-
-    nodes = {}
-    for line in nodes_file.read_text().splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            nodes[match[1]] = float(match[2])
-    if "xch.xslice.vref" not in nodes:
-        sys.exit(f"no channel nodes in the {corner} operating point")
-    return nodes
+    return run_op(folder, deck, corner, "xch.xslice.vref")
 
 
 def array_point(corner, folder=None, header=None, spice=ROOT / "spice"):
@@ -161,20 +165,7 @@ print all > nodes.txt
 .endc
 .end
 """
-    (folder / "op.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-    nodes_file = folder / "nodes.txt"
-    if done.returncode != 0 or not nodes_file.is_file():
-        sys.exit(f"ngspice failed at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-
-    nodes = {}
-    for line in nodes_file.read_text().splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            nodes[match[1]] = float(match[2])
-    if "xdisc0.base" not in nodes:
-        sys.exit(f"no array nodes in the {corner} operating point")
-    return nodes
+    return run_op(folder, deck, corner, "xdisc0.base")
 
 
 # GUESS FILES
