@@ -65,9 +65,9 @@ crossings: deps extracted
 	$(PYTHON) benches/poly_tc.py || status=1; \
 	exit $$status
 
-# The array over eight mismatch samples at tt, outside CI
+# The array and the discriminator over eight mismatch samples at tt, outside CI
 array-mismatch: deps extracted cosim
-	signoff sim benches/array_mismatch.toml array --corner tt --samples 8 -j $(JOBS) --out build/array_mismatch
+	signoff sim benches/array_mismatch.toml disc array --corner tt --samples 8 -j $(JOBS) --out build/array_mismatch
 
 # Datasheet plots, outside CI
 plots: deps extracted

@@ -31,16 +31,16 @@ Xch base vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF hold, slews about 8 
 Xrv vth nv vss sky130_fd_pr__res_xhigh_po_0p69 l=111  ; 350 kohm, 1.7 uA at 1.2 V
 Xnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; Vgs about 0.6 V
 Xhv hs1 nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; copies the vth current
-Xrh hs1 hs2 vss sky130_fd_pr__res_xhigh_po_0p69 l=6  ; 19 kohm, step 16 mV at 1.7 uA
+Xrh hs1 hs2 vss sky130_fd_pr__res_xhigh_po_0p69 l=3  ; 9.5 kohm, low, since it divides the pair gm that the load mismatch sees
 
 * HIT COMPARATOR
 Xh1 he1 in hs1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  ; as the opamp pair, fits the resting level at slow
 Xh2 he2 base hs2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  ; matches Xh1
-Xht1 hs1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 5 uA
-Xht2 hs2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 5 uA
-Xhl1 he1 he1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 6 uA at the trip point, short for a low Vsg at fast
-Xhl2 he2 he1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; matches Xhl1
-Xhc hf he2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; twice the load density against a 5 uA sink
+Xht1 hs1 ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6  ; 5 uA, large, since a tail imbalance flows through Xrh and moves the threshold
+Xht2 hs2 ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6  ; matches Xht1
+Xhl1 he1 he1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  ; 6 uA at the trip point, wide for a low Vsg at fast, large against offset
+Xhl2 he2 he1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6  ; matches Xhl1
+Xhc hf he2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.2 ps=49.7  ; twice the load density against a 5 uA sink
 Xhk hf ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 5 uA
 Xhi1 hb hf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhi2 hb hf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
