@@ -1,8 +1,8 @@
 # drumlin-charge readout channel
 
-The channel turns the charge of one photodiode pixel into a negative-going voltage pulse of about 10 mV/fC with a peaking time near 1 us. It is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po of SKY130 and runs from 1.7 V to 1.9 V at 0 C to 70 C.
+The channel turns the charge of one photodiode pixel into a negative-going voltage pulse of about 10 mV/fC with a peaking time near 1 us. It is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po of SKY130 and runs from 1.7 V to 1.9 V at 0 C to 70 C. Eight channels form an array on one bias cell, each with a discriminator on its own resting level, and a pile-up logic flags events that come too close on one channel (see Eight-channel array).
 
-Every figure here comes from simulations with the CSA core as its extracted layout and the other blocks as schematics with estimated wire loads. None is from the Python model, which does not exist yet. The rows of the specification come from the whole run `signoff run signoff/channel.toml` of `.ci/run` on a clean clone, as listed in the README. The other figures name the bench they come from, run with `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` on the same netlists. The plots are drawn by doc/make_plots.py (`make plots`) from the pulse, linearity and noise benches, and the layout plot by layout/plot.py.
+The channel's figures come from simulations with the CSA core as its extracted layout and the other blocks as schematics with estimated wire loads. The rows of the specification come from the whole run `signoff run signoff/channel.toml` of `.ci/run` on a clean clone, as listed in the README. The other figures name the bench they come from, run with `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` on the same netlists. Figures marked as the model's come from the Python model of the model bench, which fits its terms to block simulations at the same corner. The plots are drawn by doc/make_plots.py and model/trade.py (`make plots`) and the layout plot by layout/plot.py.
 
 ## Pins
 
@@ -40,19 +40,21 @@ For production test, test is raised while cal sits at vss, cal is then ramped sl
 
 ## Characteristics
 
-| parameter | slow | tt | fast | unit |
-|---|---|---|---|---|
-| charge gain | 8.70 | 9.58 | 10.31 | mV/fC |
-| peaking time | 1.183 | 0.984 | 0.810 | us |
-| ENC at 50 pF and 10 pA | 1106 | 1220 | 1411 | e rms |
-| INL, 1 fC to 60 fC | 0.115 | 0.060 | 0.068 | % |
-| output 7 us after 60 fC, share of the peak | 0.125 | 0.122 | 0.155 | % |
-| charge left on the detector at the CSA output peak, 10 fC and 60 fC | 1.70 | 1.28 | 1.58 | % |
-| amplitude change over five 60 fC charges 10 us apart | 1.11 | 0.57 | 0.57 | % |
-| CSA headroom at a steady 50 kHz of 60 fC | 741 | 655 | 532 | mV |
-| idle power | | 1.209 | | mW |
-| output charge per mV step on vddp (supply bench) | | 53.2 | | fC |
-| output charge per mV step on vdd (supply bench) | | 0.03 | | fC |
+| parameter | slow | tt | fast | unit | source |
+|---|---|---|---|---|---|
+| charge gain | 8.70 | 9.58 | 10.31 | mV/fC | extracted core, CI run |
+| peaking time | 1.183 | 0.984 | 0.810 | us | extracted core, CI run |
+| ENC at 50 pF and 10 pA | 1106 | 1220 | 1411 | e rms | extracted core, CI run |
+| INL, 1 fC to 60 fC | 0.115 | 0.060 | 0.068 | % | extracted core, CI run |
+| output 7 us after 60 fC, share of the peak | 0.125 | 0.122 | 0.155 | % | extracted core, CI run |
+| charge left on the detector at the CSA output peak, 10 fC and 60 fC | 1.70 | 1.28 | 1.58 | % | extracted core, CI run |
+| amplitude change over five 60 fC charges 10 us apart | 1.11 | 0.57 | 0.57 | % | extracted core, CI run |
+| CSA headroom at a steady 50 kHz of 60 fC | 741 | 655 | 532 | mV | extracted core, CI run |
+| idle power | | 1.209 | | mW | extracted core, CI run |
+| output charge per mV step on vddp | | 53.2 | | fC | extracted core, supply bench |
+| output charge per mV step on vdd | | 0.03 | | fC | extracted core, supply bench |
+| ENC | 1104 | 1227 | 1439 | e rms | model, CI run |
+| charge gain | 8.70 | 9.58 | 10.31 | mV/fC | model, CI run |
 
 Slow is ss at 1.7 V and 0 C with high resistors and capacitors, and fast is ff at 1.9 V and 70 C with low ones. ENC is the rms of the output noise from .noise, integrated from 10 Hz to 100 MHz, over the charge gain. Below 10 kHz lies 8.2 % of that noise power at tt (noise bench), flicker noise that reaches the DC-coupled output.
 
@@ -67,6 +69,33 @@ ngspice drops the poly temperature coefficient of res_xhigh_po. With it applied 
 
 The input device is referred to vddp while the detector returns to vss, so vddp noise reaches the input as 50 pF times the noise. Each microvolt rms of vddp noise in the shaper's band adds about 330 e rms, so vddp must stay under about 1.2 uV rms to add less than a tenth of the ENC's power at tt.
 
+## Noise
+
+ENC rises with the detector capacitance, by 10.4 e per pF at tt (noise bench, `--at cdet=...`, extracted core). The rise is the series noise, which the total input capacitance turns into charge.
+
+| detector capacitance | 0 pF | 10 pF | 25 pF | 50 pF | 75 pF | 100 pF |
+|---|---|---|---|---|---|---|
+| ENC at tt | 750 e | 824 e | 960 e | 1220 e | 1498 e | 1782 e |
+
+![ENC against detector capacitance](enc_detector.png)
+
+The model splits the ENC into its terms. Each term is a noise density at the CSA input times a weighting integral of the chain's own transfer, which the model takes from the measured AC response and not from an ideal CR-RC2. The series terms are those of the whole CSA (input array, folding source and load), with the later stages referred to the CSA input. The figures below are the model bench's (`signoff sim model`, extracted core).
+
+| term | slow | tt | fast | unit |
+|---|---|---|---|---|
+| white series | 778 | 931 | 1172 | e rms |
+| flicker, series and parallel | 634 | 670 | 715 | e rms |
+| parallel white (dark current, Mf1 and its copies) | 460 | 437 | 429 | e rms |
+| model ENC | 1104 | 1227 | 1439 | e rms |
+| transistor ENC, same bench | 1106 | 1220 | 1411 | e rms |
+| model against transistors | 0.20 | 0.62 | 1.93 | % |
+| slope factor n from the input unit's simulated gm/Id | 2.32 | 2.15 | 1.90 | |
+| total input capacitance Ct | | 76.9 | | pF |
+
+The input device was sized by the weak-inversion optimization at a fixed shaping time (*Low-Power Amplifier for Readout Interface of Semiconductor Scintillator*, Section II.B). At a fixed drain current in weak inversion, gm no longer grows with the gate, so the white series term rises with the gate capacitance down to the point where the device leaves weak inversion, while the flicker term is smallest where the gate capacitance matches the rest of the input capacitance. The plot below is the model's trade at tt, with the other terms held as fitted. At the design current the model puts the lowest ENC near 1,000 um2 of gate, about 12 % below the design point at 5,880 um2. In that region the input unit is denser than the design, and its measured gm/Id of 18 /V already lies near moderate inversion, so the weak-inversion gm that the model uses there is optimistic and the left side of the curve is a lower bound. Against the input branch current, ENC falls slowly above the design's 258 uA, because the white series term falls as the square root of the current while the flicker and parallel terms stay.
+
+![ENC trade](enc_trade.png)
+
 ## Curves
 
 Output for 10 fC at the three corners (pulse bench):
@@ -80,6 +109,53 @@ Peak output against charge at tt, with the residual from a straight line (linear
 Output noise density at the three corners (noise bench). The rise below 10 kHz is flicker noise that reaches the DC-coupled output:
 
 ![Noise](noise.png)
+
+## Eight-channel array
+
+array8 holds eight slices and eight discriminators on one bias cell, whose reference feeds ten taps (one per channel and two for the discriminators). Each discriminator gives a hit while its channel's output lies more than a threshold below the output's resting level, and a peak edge where the pulse turns. The pile-up logic (rtl/pileup.sv) samples both and flags each event as accepted or piled up.
+
+| pin | direction | function |
+|---|---|---|
+| in0 to in7 | input | detector cathodes |
+| cal, test | input | test injection, shared by the eight channels |
+| vth | input | threshold setting, 1.2 V by design, sinks about 1.7 uA per channel at 1.2 V |
+| out0 to out7 | output | shaped pulses, each drives 10 pF |
+| hit0 to hit7 | output | high while the output is past the threshold |
+| peak0 to peak7 | output | rises where the pulse turns |
+| vdd, vddp, vss | supply | as for the channel |
+
+### Discriminator
+
+The baseline is the output's resting level between pulses, not its average. A follower holds it on a 1.8 pF capacitor charged by a nA transconductor that slews at about 8 mV/us in both directions, so a pulse pulls it down by some 25 mV at most and it returns to the resting level before the next pulse. At 50 kHz of 60 fC the output average lies 40.4 mV below the resting level at tt (steady bench), while the follower sits 1.3 mV below it. The threshold is a step set by the current that vth drives through a 350 kohm kit resistor, mirrored into a 9.5 kohm resistor between the sources of the comparator pair, and the comparator's own trip point adds to it. The peak comparator sees the output through a 1 pF and 200 kohm differentiator and changes state where the slope turns, so a second pulse inside one time over threshold gives a second peak edge. Both outputs are full-swing CMOS levels.
+
+| figure | slow | tt | fast | unit |
+|---|---|---|---|---|
+| threshold at vth = 1.2 V | 2.23 | 2.31 | 2.37 | fC |
+| time walk, threshold to 60 fC | 330 | 279 | 229 | ns |
+| pulse-pair resolving time, 20 fC | 1.5 | 1.2 | 1.0 | us |
+| follower against the resting level, idle | -0.35 | -0.66 | -0.99 | mV |
+| follower against the resting level, after six 60 fC charges at 50 kHz | -0.69 | -1.34 | -2.02 | mV |
+
+The figures are from the disc bench (`signoff sim disc`, extracted core), whose first channel takes charges from near threshold to 60 fC and pairs of 20 fC 0.6 us to 2 us apart, and whose second channel runs 60 fC at 50 kHz. The pair resolving time is the smallest spacing from which every wider pair gave a second hit or a second peak. The threshold follows vth: 1.64 fC at 0.9 V, 2.31 fC at 1.2 V and 2.79 fC at 1.5 V at tt (`--at vth_design=...`). At the four crossings of the corner ranges (`make crossings`) the threshold stays within 2.24 fC to 2.38 fC and the resolving time within 1.0 us to 1.5 us. Over eight mismatch samples at tt the threshold spread from 1.79 fC to 3.48 fC (`make array-mismatch`), and every sample still gave a hit for the bench's 4 fC charge.
+
+A charge near threshold that closely follows a large one on the same channel can be missed. In a trial of the array bench at slow, 4 fC arriving 5 us after 60 fC gave no hit, and the 60 fC event was accepted. At tt and fast both charges were seen and flagged. The follower's recovery from the large pulse is the likely cause, and it was not probed. With 10 us between them, 4 fC after 60 fC was seen at every corner (array bench).
+
+### Pile-up logic
+
+The logic runs on one clock of 10 MHz. Each channel's hit and peak pass a two-stage synchroniser. An event starts at a rising edge of hit. It is flagged as piled up when its leading edge falls within 7 us (70 clock cycles) of the leading edge of another event on the same channel, in which case both are flagged, or when its time over threshold holds more than one peak. Otherwise it is accepted 71 cycles after its leading edge, or when its time over threshold ends if that comes later. Each flag is a pulse of one clock cycle, and two events flagged at once give two pulses back to back.
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk | input | 1 | 10 MHz |
+| rst_n | input | 1 | asynchronous reset, active low |
+| hit | input | 8 | discriminator hits |
+| peak | input | 8 | discriminator peak edges |
+| accept | output | 8 | one cycle per accepted event |
+| pileup | output | 8 | one cycle per flagged event |
+
+The logic goes through the kit's OpenROAD flow on sky130_fd_sc_hd with a 100 ns clock and a 5 % derate. Synthesis gives 518 cells, 152 of them flip-flops, placed on a 136 um by 136 um die at 35 % utilization. The worst setup slack is 66.7 ns (slow view, 68.7 ns at fast) and the worst hold slack 0.10 ns (fast view, 0.50 ns at slow), with no routing violation (flow bench of the CI run). The kit has no Liberty view at the specification's slow and fast corners, so the flow times ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, both harsher than the corners.
+
+In the array bench the logic runs in Icarus through ngspice's d_cosim, with the eight channels and discriminators as transistors. The scenario holds isolated charges from 4 fC to 60 fC, pairs 3 us, 5 us and 8 us apart on one channel, two charges inside one time over threshold (10 fC 1.5 us apart and 20 fC 2 us apart), simultaneous charges on all eight channels, and a channel with 60 fC at 50 kHz that takes 4 fC between two of its pulses. Every event was classified as the scenario expects at slow, tt and fast (array row of the CI run). A pair 3 us or 2 us apart can fall inside one time over threshold, where it is flagged once as one event with two peaks, and the scenario takes either outcome.
 
 ## Layout of the CSA core
 

@@ -117,6 +117,101 @@ The first clean-clone run stopped at `signoff extract signoff/csa_core.toml`, be
 
 Device parameters are not reachable inside an extraction, so the margins bench printed an error on the extracted core. It now gives the folding source's and the cascode's drain-source voltages from nets, and the folding current as the input current plus the load current.
 
+## Failures and fixes of the third step
+
+### One bias for eight channels
+
+The array shares one reference among eight channels, so the channel was split into three cells: bias (the beta multiplier and its start-up, with vbp as its only output), bias_tap (five 10 uA PMOS outputs on vbp) and slice (test injection, CSA, PZ stage, shaper and buffer). channel.spice holds one of each, and the array holds one bias with ten taps. The pulse bench read 9.58 mV/fC, 0.984 us and 0.122 % at tt before and after the split (`signoff sim pulse tt`), and the stability, start-up, margins, bias-law and test-mode benches gave the same figures.
+
+### Model
+
+- benches/model.py at first imported itself in place of the model package, because benches/ came first on the path. The bench now puts the project root ahead of benches/ and imports `from model import enc`.
+- The gain fit in coulombs was ill-conditioned, because the powers of charges in coulombs span more than the least-squares solver resolves. It now fits in fC.
+- ngspice exits with status 0 after a failed control line and only warns about a missing vector, so a broken block deck gave the model empty spectra. The bench now fails on any error line or checkvalid warning in a block run's log.
+- A model of the series noise with the input unit's gm/Id from the weak-inversion formula read 23 /V at a tenth of the design current, against 18 /V simulated at the design point, so the input unit sits near moderate inversion. The model takes n from the simulated gm/Id (2.15 at tt) and its channel-noise coefficient (about 0.5) from the unit's own simulated noise.
+- Against the channel's noise deck, the model's noise per decade agrees within 7 % from 100 kHz to 1 MHz, reads 37 % low from 1 kHz to 10 kHz and misses the buffer's noise above 10 MHz. The errors partly cancel in the total, which agrees within 2 % (enc_error_pct of the model bench, 0.62 %, 0.20 % and 1.93 % at tt, slow and fast). A parallel 1/f term, fitted with the parallel white term, is printed inside enc_flicker_e.
+
+### Pile-up logic
+
+- The first RTL used `release` as a signal name, which is a SystemVerilog keyword. The signal was renamed.
+- A hit that dropped low for exactly one sampled cycle gave no cycle with the time over threshold low, so the pending event was never released. The pending event is now also released by the next leading edge, and the reference model of the self-checking bench follows the same rule.
+- The testbench used constructs that the Icarus 12 on this machine does not take. It was rewritten so that it runs there, and it now also fails when its random sequence plans no events.
+- The flow script read ORFS reports left by an earlier run. benches/flow.py now removes the design's run folders before the flow starts.
+- The corner report first called an OpenROAD timing command that this version does not have. flow/corner_report.tcl now takes each corner's scene with `sta::find_scene` and reads its worst setup and hold slack.
+
+### Planted faults
+
+| fault | slip | row it fails | figure over the three corners |
+|---|---|---|---|
+| four_nfold_copies | four copies of Cf1 and Mf1 in the N-fold stage in place of five | gain | 6.98 mV/fC to 8.35 mV/fC, below 8 at slow and tt |
+| four_nfold_copies_model | the same patch, seen through the model | model_gain | 6.98 mV/fC to 8.35 mV/fC, below 8 at slow and tt |
+| feedback_well_on_vdd | the well of Mf1 on vdd in place of its source | return | 7.38 % to 13.1 % of peak 7 us after 60 fC |
+| window_counter_short | the pile-up window's age counter one bit short | logic_bench | 747 failures |
+| replica_gate_on_input (layout) | the replica's gate strap joined to the input bus | LVS of the core | mismatch |
+
+The figures are from the fault runs of the clean-clone CI run named in the README, each of which failed its row.
+
+### Array bench counted two clock edges a cycle
+
+The first array run read 3 misclassified events at tt: a pair 5 us apart was accepted, and every decision came about 4.3 us after its charge instead of about 7.5 us. The bridges into the logic had thresholds at 0.35 and 0.65 of the supply, and an input between them reads X. Icarus takes both 0 to X and X to 1 as rising edges, so the logic counted two cycles for each clock period and its 7 us window shrank by half. The bridges now have one threshold at half the supply.
+
+### Two flags at once counted as one
+
+When two events of a channel are flagged at once, the logic holds pileup high for two cycles, and the array script counted rising edges, so it saw one flag. It now counts the cycles of each flag. At fast a pair 2 us apart gave two hits where the scenario expected one event with two peaks. Both charges were flagged, which is the right outcome, so a group of charges marked `same` in the scenario may now take one flag or one for each charge.
+
+### Array transient too long
+
+The first scenario ran 52 us and took 28 min at tt on one thread (`signoff sim array tt`), with 37,866 time points and a median step of 69 ps. Short trials of 6 us at tt showed where the points came from.
+
+| trial, 6 us | time points | run |
+|---|---|---|
+| no clock and no logic | 1,245 | 63 s |
+| pulse clock, no logic | 3,880 | 175 s |
+| pulse clock and logic, two thresholds | 6,041 | 283 s |
+| sine clock and logic, one threshold, no clock capacitor | 2,350 | 127 s |
+| the same with a 40 ns largest step | 2,302 | 107 s |
+| the same with Gear integration | 3,106 | 135 s |
+
+A pulse source sets four breakpoints a period, and ngspice restarts its step after each, so the clock alone took most of the points. The clock is now a 10 MHz sine through 100 ohm with no capacitor on its node, which crosses the bridge's threshold in about 10 ns and sets no breakpoint, and the largest step is 40 ns, which keeps a time point in every half period. After that every comparator edge still costs about 55 time points at signoff's relative tolerance of 1e-4, so the number of edges sets the run time. The scenario was cut to 30.5 us with equal charges at equal times on neighbours, and ngspice's KLU solver was taken for the array deck, which has no noise analysis. Slower output inverters in the discriminator were tried and saved only 7 % of the points at its edges (disc bench), so they were not kept.
+
+| array bench at tt, one thread | run |
+|---|---|
+| 52 us, pulse clock with two thresholds | 28 min 6 s |
+| 52 us, sine clock, one threshold | 11 min 50 s |
+| 31 us, 26 events | 10 min 7 s |
+| 30.5 us, 19 events, 40 ns largest step | 9 min 22 s |
+| 30.5 us, 17 events | 6 min 30 s |
+| the same with KLU | 5 min 3 s (5 min 8 s at slow, 5 min 20 s at fast) |
+
+In the CI run of commit 82bbd12, with the discriminator of attempt 2 below and the other benches running beside it, one array transient took 7 min 31 s, 7 min 16 s and 7 min 7 s at tt, slow and fast (ngspice's own analysis time).
+
+### Time reversal in Icarus
+
+With the sine clock the slow and fast runs ended with "time reversal in Icarus Shim VPI", which signoff counts as a failed run. d_cosim cannot undo a step. When the logic changes an output later than its output delay (1 ns by default) after the last accepted time point, d_cosim cuts the analog step back, and if ngspice then rejects the shorter step, Icarus is already ahead of the analog time. The output delay is now 50 ns, longer than the largest step, so no flag cuts a step back.
+
+### Near-threshold charge after a large one
+
+A trial scenario also put 4 fC 5 us after the second 60 fC charge on the 50 kHz channel. At slow that charge gave no hit, so the 60 fC event was accepted and the 4 fC event was lost (2 misclassified). At tt and fast both were seen and flagged. The follower recovers from a 60 fC pulse at about 8 mV/us, and the trial did not probe it. The committed scenario keeps the cases of the array row, and the datasheet states this limit.
+
+### Discriminator offset over mismatch
+
+`make array-mismatch` runs the array bench over eight mismatch samples at tt, outside CI. Its first run, on the discriminator of the CI run before this change, classified every event right in seven samples. In sample 7 the hit output of channel 6 stayed high at rest, so that channel's two events were lost (2 misclassified, 12 min 44 s with 8 jobs). An operating point of that sample showed the comparator tripped with no signal. The threshold step is a current through 19 kohm between the sources of the hit pair, and that resistor cuts the pair's transconductance to about a third. A current mismatch of the 4/0.5 um load mirror or of the two 5 uA tail sinks is referred to the input through that reduced transconductance, and by hand it comes to several times the pair's own offset. A row with eight samples of the disc bench was added to the same make target to measure the threshold's spread directly.
+
+| attempt | change | threshold at tt | threshold over 8 samples | array over 8 samples |
+|---|---|---|---|---|
+| first cut | | 2.43 fC | not run | 7 of 8 right, sample 7 lost 2 events |
+| 1 | tail sinks 4/2 um to 16/8 um | 2.30 fC | 1.34 fC to 2.60 fC in six samples, no hit for 4 fC in two | 6 of 8 right, samples 1 and 7 lost 1 and 2 events on channel 6 |
+| trial | also the load mirror 4/0.5 um to 16/2 um and its second-stage copy to match | 3.50 fC | not run | not run |
+| 2 | as the trial, with 9.5 kohm in place of 19 kohm between the pair sources | 2.31 fC | 1.79 fC to 3.48 fC | 7 of 8 right, with the scenario marking of the next note applied to the saved records. In sample 4 the transient stopped at 9.7 us ("timestep too small" at the bias cell, after `out of range for sqrt` in a shaper resistor's body), so that sample gave no figure |
+
+The trial raised the threshold by 10 mV at the output with the same step, and attempt 2 took it back by halving the source resistor, which also makes the pair's transconductance larger against the load's mismatch. The threshold of attempt 2 lies within 2.23 fC to 2.38 fC at the corners and crossings. The figures are from `signoff sim benches/array_mismatch.toml disc --samples 8` and `make array-mismatch` at tt. The trial's threshold is from the disc bench at tt.
+
+The sample 4 failure is a convergence failure of ngspice in one mismatch draw, and it counts as a failed sample. It was not looked into further, and the array row over mismatch stays unmet in this make target.
+
+### A 3 us pair inside one time over threshold
+
+With attempt 2 the slow corner read 1 misclassified on channel 1. At slow a 20 fC pulse stays over the lower threshold for more than 3 us, so the second charge of the 3 us pair fell inside the first one's time over threshold. The logic saw one event with two peaks and flagged it once, where the scenario expected two flags. Both charges were flagged as piled up, which is the rule, so the second charge of that pair is now marked `same` in the scenario, which takes one flag or two. Run again on the saved records, the post script read 0 at slow and fast for attempt 2 and at tt for the CI run before it.
+
 ## Peaking time
 
 The window is 0.75 us to 1.25 us. res_xhigh_po and cap_mim_m3_1 move together in ngspice, so a plain R C is 1.29 times typical at slow and 0.75 times at fast, which spans 1.72 against the window's 1.67. The first three attempts changed only the time constant, while every other delay of the chain (the CSA rise and the opamp poles) is a capacitance over a gm whose current came from a weak-inversion beta multiplier with a poly resistor, so the whole peaking time followed R C.
@@ -182,6 +277,15 @@ The table is from `make crossings JOBS=6` on the netlists of commit 4da644e with
 
 The bias start-up settled in 4.2 us to 4.8 us with 10.1 uA to 10.9 uA at every crossing. Over mismatch the gain stayed within 8.41 mV/fC to 10.87 mV/fC and the return within 0.90 %, the latter at ff with high passives. On the first cut the two cases with the poly coefficient read 1.376 us and 0.680 us, both outside the window, and now both lie inside it, with 8 ns and 3 ns to spare. The input branch current stays within 250 uA to 269 uA, where the first cut's moved from 193 uA to 338 uA over the locked corners.
 
+The disc bench joined `make crossings` with the discriminator. Its run at the four crossings on the discriminator of attempt 2 below (`signoff sim benches/crossings.toml disc`, extracted core) gave no edge error anywhere, and the rows disc_single_edges, disc_rate_edges and disc_baseline were met at every crossing.
+
+| crossing | threshold | walk | pair resolving time | follower after six 60 fC at 50 kHz |
+|---|---|---|---|---|
+| ss, 0 C, 1.9 V, typical passives | 2.30 fC | 275 ns | 1.2 us | -0.82 mV |
+| ff, 70 C, 1.7 V, typical passives | 2.29 fC | 279 ns | 1.2 us | -2.08 mV |
+| ss, 0 C, 1.7 V, low passives | 2.24 fC | 215 ns | 1.0 us | -0.67 mV |
+| ff, 70 C, 1.9 V, high passives | 2.38 fC | 352 ns | 1.5 us | -2.37 mV |
+
 ## CI time
 
-The clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
+The clean-clone `.ci/run` of commit 82bbd12 took 10 min 23 s on this machine's 8 cores, 535 s of it for the channel's 39 rows and 46 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
