@@ -121,14 +121,14 @@ Device parameters are not reachable inside an extraction, so the margins bench p
 
 ### One bias for eight channels
 
-The array shares one reference among eight channels, so the channel was split into three cells: bias (the beta multiplier and its start-up, with vbp as its only output), bias_tap (five 10 uA PMOS outputs on vbp) and slice (test injection, CSA, PZ stage, shaper and buffer). channel.spice holds one of each, and the array holds one bias with ten taps. The pulse bench read 9.58 mV/fC, 0.984 us and 0.122 % at tt before and after the split (`signoff sim pulse tt`), and the stability, start-up, margins, bias-law and test-mode benches gave the same figures.
+The array shares one reference among eight channels, so the channel was split into three cells: bias (the beta multiplier and its start-up, with vbp as its only output), bias_tap (five 10 uA PMOS outputs on vbp) and slice (test injection, CSA, PZ stage, shaper and buffer). channel.spice holds one of each, and the array holds one bias with ten taps. The pulse bench read 9.58 mV/fC, 0.984 us and 0.122 % at tt before and after the split (`signoff sim pulse tt`), and the stability, start-up, margins, bias-law and test-mode benches gave the same figures at tt.
 
 ### Model
 
 - benches/model.py at first imported itself in place of the model package, because benches/ came first on the path. The bench now puts the project root ahead of benches/ and imports `from model import enc`.
 - The gain fit in coulombs was ill-conditioned, because the powers of charges in coulombs span more than the least-squares solver resolves. It now fits in fC.
 - ngspice exits with status 0 after a failed control line and only warns about a missing vector, so a broken block deck gave the model empty spectra. The bench now fails on any error line or checkvalid warning in a block run's log.
-- A model of the series noise with the input unit's gm/Id from the weak-inversion formula read 23 /V at a tenth of the design current, against 18 /V simulated at the design point, so the input unit sits near moderate inversion. The model takes n from the simulated gm/Id (2.15 at tt) and its channel-noise coefficient (about 0.5) from the unit's own simulated noise.
+- The input unit's simulated gm/Id is 18 /V at the design current and 23 /V at a tenth of it, so the unit sits near moderate inversion and not deep in weak inversion. The model therefore takes n from the simulated gm/Id (2.15 at tt) and its channel-noise coefficient (about 0.5) from the unit's own simulated noise, in place of assumed values.
 - Against the channel's noise deck, the model's noise per decade agrees within 7 % from 100 kHz to 1 MHz, reads 37 % low from 1 kHz to 10 kHz and misses the buffer's noise above 10 MHz. The errors partly cancel in the total, which agrees within 2 % (enc_error_pct of the model bench, 0.62 %, 0.20 % and 1.93 % at tt, slow and fast). A parallel 1/f term, fitted with the parallel white term, is printed inside enc_flicker_e.
 
 ### Pile-up logic
