@@ -138,7 +138,7 @@ The baseline is the output's resting level between pulses, not its average. A fo
 
 The figures are from the disc bench (`signoff sim disc`, extracted core), whose first channel takes charges from near threshold to 60 fC and pairs of 20 fC 0.6 us to 2 us apart, and whose second channel runs 60 fC at 50 kHz. The pair resolving time is the smallest spacing from which every wider pair gave a second hit or a second peak. The threshold follows vth: 1.64 fC at 0.9 V, 2.31 fC at 1.2 V and 2.79 fC at 1.5 V at tt (`--at vth_design=...`). At the four crossings of the corner ranges (`make crossings`) the threshold stays within 2.24 fC to 2.38 fC and the resolving time within 1.0 us to 1.5 us. Over eight mismatch samples at tt the threshold spread from 1.79 fC to 3.48 fC (`make array-mismatch`), and every sample still gave a hit for the bench's 4 fC charge.
 
-A charge near threshold that closely follows a large one on the same channel can be missed. In a trial of the array bench at slow, 4 fC arriving 5 us after 60 fC gave no hit, and the 60 fC event was accepted. At tt and fast both charges were seen and flagged. The follower's recovery from the large pulse is the likely cause, and it was not probed. With 10 us between them, 4 fC after 60 fC was seen at every corner (array bench).
+A charge near threshold that closely follows a large one on the same channel can be missed. In a trial of the array bench at slow with the first discriminator of the design notes, 4 fC arriving 5 us after 60 fC gave no hit, and the 60 fC event was accepted. At tt and fast both charges were seen and flagged. The follower's recovery from the large pulse is the likely cause, and it was not probed. With 10 us between them, 4 fC after 60 fC was seen at every corner (array bench of the CI run). The 5 us case was not run on the final discriminator.
 
 ### Pile-up logic
 
