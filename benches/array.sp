@@ -1,5 +1,6 @@
 array bench: eight channels with their discriminators and the pile-up logic in Icarus
 .include spice/channel.spice
+.include spice/slice.spice
 .include spice/csa.spice
 .include spice/pz_stage.spice
 .include spice/shaper.spice

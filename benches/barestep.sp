@@ -3,6 +3,7 @@ Bare-input step bench: 1 fC and 60 fC with no detector capacitance
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset.inc
 
 .param idark=10p

@@ -3,6 +3,7 @@ charge-loss bench: charge left on the detector at the peak of the CSA output
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset.inc
 
 .param idark=10p

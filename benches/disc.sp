@@ -1,5 +1,6 @@
 discriminator bench: threshold, walk and pair resolution on one channel, follower at 50 kHz on another
 .include spice/channel.spice
+.include spice/slice.spice
 .include spice/csa.spice
 .include spice/pz_stage.spice
 .include spice/shaper.spice

@@ -3,6 +3,7 @@ function bench: 20 fC through the whole channel after a supply ramp
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 
 .param idark=10p
 .param tramp=10u

@@ -3,6 +3,7 @@ linearity bench: peak against charge from 1 fC to 60 fC
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset.inc
 
 .param idark=10p

@@ -14,7 +14,7 @@ LOCKED = ROOT / "signoff" / "channel.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 
 LEAVES = ["bias", "bias_tap", "csa_core", "opamp", "buffer", "test_inject", "disc"]
-PARENTS = ["csa", "pz_stage", "shaper", "channel"]
+PARENTS = ["csa", "pz_stage", "shaper", "slice", "channel"]
 
 # The locked corners set no guess parameter, so their supplies pick them.
 SUPPLIES = {"slow": 1.7, "tt": 1.8, "fast": 1.9}

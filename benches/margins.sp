@@ -3,6 +3,7 @@ margins bench: saturation margins, CSA branch currents and input transconductanc
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset.inc
 
 * SUPPLIES

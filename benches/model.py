@@ -96,7 +96,7 @@ def flatten(cells, top):
 
 def channel_blocks():
     """The channel's instances and wire loads at the top level, and the instances opened for it."""
-    cells = subcircuits((SPICE / "channel.spice").read_text())
+    cells = subcircuits((SPICE / "channel.spice").read_text() + (SPICE / "slice.spice").read_text())
     if "channel" not in cells:
         raise BenchError("spice/channel.spice has no channel subcircuit")
     _, body = cells["channel"]

@@ -3,6 +3,7 @@ noise bench: ENC at 50 pF and 10 pA from .noise, gain from a 10 fC charge
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset.inc
 
 .param idark=10p

@@ -3,6 +3,7 @@ pulse bench: gain and peaking time at 10 fC, return to baseline after 60 fC
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset.inc
 
 .param idark=10p

@@ -3,6 +3,7 @@ rate bench: five 60 fC charges 10 us apart
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset.inc
 
 .param idark=10p

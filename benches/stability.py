@@ -7,7 +7,7 @@ import sys
 import kit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARENTS = ["csa.spice", "pz_stage.spice", "shaper.spice", "channel.spice"]
+PARENTS = ["csa.spice", "pz_stage.spice", "shaper.spice", "slice.spice", "channel.spice"]
 
 SPICE = os.path.join(ROOT, "spice")
 NODESET = os.path.join(ROOT, "benches", "nodeset.inc")

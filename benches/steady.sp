@@ -3,6 +3,7 @@ Steady-rate bench: 60 fC every 20 us
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset.inc
 
 .param idark=10p

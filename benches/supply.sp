@@ -3,6 +3,7 @@ supply bench: output charge per mV step on vddp and on vdd
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset.inc
 
 .param idark=10p

@@ -3,6 +3,7 @@ testmode bench: test-injection gain against detector-path gain, detector attache
 .include spice/pz_stage.spice
 .include spice/shaper.spice
 .include spice/channel.spice
+.include spice/slice.spice
 .include benches/nodeset_testmode.inc
 
 .param idark=10p

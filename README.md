@@ -105,7 +105,7 @@ Both `make` and `make test` install what they need from Debian's packages (pytho
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit per file: bias, bias_tap, csa_core, csa, pz_stage, shaper, opamp, buffer, test_inject, channel (with the slice), disc, array8 |
+| spice/ | one subcircuit per file: bias, bias_tap, csa_core, csa, pz_stage, shaper, opamp, buffer, test_inject, slice, channel, disc, array8 |
 | rtl/ | the pile-up logic and its wrapper for d_cosim |
 | model/ | the ENC model and its trade plot |
 | flow/ | the OpenROAD flow configuration, its constraints and the corner report |
