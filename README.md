@@ -18,7 +18,7 @@ The N-fold technique follows *Low-Power Amplifier for Readout Interface of Semic
 
 ## Results
 
-Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit 82bbd12, which ended SIGNOFF PASS. The source column says what was simulated. "Extracted core" means that the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. "Model" figures come from the Python model of the model bench, fitted at the same corner. The logic rows simulate the RTL in Icarus, and the flow rows time the routed logic at the flow's own slow and fast views. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
+Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit 61950a7, which ended SIGNOFF PASS. The run of commit 82bbd12, which differs only in the slice's file and in documents, gave the same figures. The source column says what was simulated. "Extracted core" means that the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. "Model" figures come from the Python model of the model bench, fitted at the same corner. The logic rows simulate the RTL in Icarus, and the flow rows time the routed logic at the flow's own slow and fast views. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -73,11 +73,11 @@ Figures that no row holds, with the extracted core. The testmode, margins and su
 | discriminator threshold at vth = 1.2 V | 2.31 fC | 2.23 fC | 2.37 fC | disc |
 | time walk, threshold to 60 fC | 279 ns | 330 ns | 229 ns | disc |
 | pulse-pair resolving time, 20 fC | 1.2 us | 1.5 us | 1.0 us | disc |
-| one array transient on one thread, in CI | 7 min 31 s | 7 min 16 s | 7 min 7 s | array |
+| one array transient on one thread, in CI | 7 min 28 s | 7 min 13 s | 7 min 31 s | array |
 
 Outside CI, `make array-mismatch` on commit 82bbd12 took 17 min 42 s with six jobs. The discriminator's threshold spread from 1.79 fC to 3.48 fC over eight samples at tt, inside that target's 1 fC to 3.5 fC. The array classified every event right in seven samples (their saved records scored against this commit's scenario), and in the eighth ngspice stopped at 9.7 us on a time step too small, so that sample counts as failed and the array row over mismatch is unmet there. The design notes keep the attempts.
 
-The whole `.ci/run` of commit 82bbd12 took 10 min 23 s on this machine's 8 cores, 535 s of it for the channel's rows. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,227 devices and made the pulse and noise benches six to eight times slower. At tt the merged netlist gives 1219.5 e of ENC against 1213.3 e from Magic's full netlist (`signoff sim noise --corner tt --samples 0`).
+The whole `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's rows. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,227 devices and made the pulse and noise benches six to eight times slower. At tt the merged netlist gives 1219.5 e of ENC against 1213.3 e from Magic's full netlist (`signoff sim noise --corner tt --samples 0`).
 
 Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges and with the poly temperature coefficient, and doc/design_notes.md keeps its table.
 

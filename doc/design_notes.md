@@ -121,7 +121,7 @@ Device parameters are not reachable inside an extraction, so the margins bench p
 
 ### One bias for eight channels
 
-The array shares one reference among eight channels, so the channel was split into three cells: bias (the beta multiplier and its start-up, with vbp as its only output), bias_tap (five 10 uA PMOS outputs on vbp) and slice (test injection, CSA, PZ stage, shaper and buffer). channel.spice holds one of each, and the array holds one bias with ten taps. The pulse bench read 9.58 mV/fC, 0.984 us and 0.122 % at tt before and after the split (`signoff sim pulse tt`), and the stability, start-up, margins, bias-law and test-mode benches gave the same figures at tt.
+The array shares one reference among eight channels, so the channel was split into three cells: bias (the beta multiplier and its start-up, with vbp as its only output), bias_tap (five 10 uA PMOS outputs on vbp) and slice (test injection, CSA, PZ stage, shaper and buffer). Each is a file of its own, channel.spice holds one of each, and the array holds one bias with ten taps. The pulse bench read 9.58 mV/fC, 0.984 us and 0.122 % at tt before and after the split (`signoff sim pulse tt`), and the stability, start-up, margins, bias-law and test-mode benches gave the same figures at tt.
 
 ### Model
 
@@ -183,7 +183,7 @@ A pulse source sets four breakpoints a period, and ngspice restarts its step aft
 | 30.5 us, 17 events | 6 min 30 s |
 | the same with KLU | 5 min 3 s (5 min 8 s at slow, 5 min 20 s at fast) |
 
-In the CI run of commit 82bbd12, with the discriminator of attempt 2 below and the other benches running beside it, one array transient took 7 min 31 s, 7 min 16 s and 7 min 7 s at tt, slow and fast (ngspice's own analysis time).
+In the CI run of commit 61950a7, with the discriminator of attempt 2 below and the other benches running beside it, one array transient took 7 min 28 s, 7 min 13 s and 7 min 31 s at tt, slow and fast (ngspice's own analysis time).
 
 ### Time reversal in Icarus
 
@@ -288,4 +288,4 @@ The disc bench joined `make crossings` with the discriminator. Its run at the fo
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 82bbd12 took 10 min 23 s on this machine's 8 cores, 535 s of it for the channel's 39 rows and 46 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
+The clean-clone `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's 39 rows and 38 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit 82bbd12 took 10 min 23 s. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
