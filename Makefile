@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw model disc array
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff layout extracted cosim nodeset crossings array-mismatch plots deps logic flow clean
+.PHONY: all table test pytest signoff layout extracted cosim nodeset crossings array-mismatch noise-breakdown plots deps logic flow clean
 
 all: table
 
@@ -62,12 +62,18 @@ crossings: deps extracted
 	signoff sim benches/crossings.toml biaslaw pulse startup margins stability disc --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings || status=1; \
 	cat build/crossings/spec/table.md || status=1; \
-	$(PYTHON) benches/poly_tc.py || status=1; \
+	signoff sim signoff/channel.toml poly_tc --corner slow,fast --samples 0 -j $(JOBS) \
+	  --out build/poly_tc || status=1; \
 	exit $$status
 
 # The array and the discriminator over eight mismatch samples at tt, outside CI
 array-mismatch: deps extracted cosim
 	signoff sim benches/array_mismatch.toml disc array --corner tt --samples 8 -j $(JOBS) --out build/array_mismatch
+
+# Each source's share of the output noise at three corners, outside CI
+noise-breakdown: deps extracted
+	signoff sim signoff/channel.toml noise_breakdown --corner tt,slow,fast --samples 0 -j $(JOBS) \
+	  --out build/noise_breakdown
 
 # Datasheet plots, outside CI
 plots: deps extracted

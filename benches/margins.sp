@@ -37,9 +37,9 @@ let int2_in2_mv = 1e3*(abs(@m.xch.xslice.xshaper.xamp2.xin2.msky130_fd_pr__nfet_
 let int2_tail_mv = 1e3*(abs(@m.xch.xslice.xshaper.xamp2.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xch.xslice.xshaper.xamp2.xtail.msky130_fd_pr__nfet_01v8[vdsat]))
 let buf_in1_mv = 1e3*(abs(@m.xch.xslice.xbuffer.xin1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xslice.xbuffer.xin1.msky130_fd_pr__pfet_01v8[vdsat]))
 let buf_in2_mv = 1e3*(abs(@m.xch.xslice.xbuffer.xin2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xslice.xbuffer.xin2.msky130_fd_pr__pfet_01v8[vdsat]))
-let buf_tail_mv = 1e3*(abs(@m.xch.xslice.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xslice.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
+let buf_tail_margin_mv = 1e3*(abs(@m.xch.xslice.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xch.xslice.xbuffer.xtail.msky130_fd_pr__pfet_01v8[vdsat]))
 print pz_in1_mv pz_in2_mv pz_tail_mv int1_in1_mv int1_in2_mv int1_tail_mv int2_in1_mv int2_in2_mv int2_tail_mv
-print buf_in1_mv buf_in2_mv buf_tail_mv
+print buf_in1_mv buf_in2_mv
 let worst_margin_mv = pz_in1_mv
 if pz_in2_mv < worst_margin_mv
   let worst_margin_mv = pz_in2_mv
@@ -71,10 +71,10 @@ end
 if buf_in2_mv < worst_margin_mv
   let worst_margin_mv = buf_in2_mv
 end
-if buf_tail_mv < worst_margin_mv
-  let worst_margin_mv = buf_tail_mv
+if buf_tail_margin_mv < worst_margin_mv
+  let worst_margin_mv = buf_tail_margin_mv
 end
-print worst_margin_mv
+print worst_margin_mv buf_tail_margin_mv
 
 * CSA BRANCH CURRENTS IN UA
 * vddp feeds the 40 input units and the vref replica unit alone, and the replica sits

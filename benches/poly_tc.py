@@ -1,27 +1,39 @@
 #!/usr/bin/env python3
+import math
+import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import kit
+import measure
 
 ROOT = Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "poly_tc"
+SPICE = ROOT / "spice"
+BENCHES = ROOT / "benches"
+NODESET = BENCHES / "nodeset.inc"
+
+PARENTS = ["csa", "pz_stage", "shaper", "slice", "channel"]
+DECKS = ["pulse", "noise"]
+INCLUDES = {f"spice/{name}.spice" for name in PARENTS} | {"benches/nodeset.inc"}
 
 # ngspice gives res_xhigh_po no temperature coefficient, so every poly length is
-# scaled by -0.25 %/K from 27 C instead, at 0 C for slow and 70 C for fast.
-SCALES = {"slow": 1.0675, "fast": 0.8925}
-
-FIGURES = re.compile(r"^pulse (\S+): (.*)$")
+# scaled by -0.25 %/K from 27 C instead.
+COEFFICIENT = -0.0025
+REFERENCE_TEMP = 27
+RAIL_MARGIN = 0.1  # V beyond the supplies, where an operating point is taken as false
 
 
 class PolyError(Exception):
     pass
 
 
-# NETLIST COPY
+# POLY LENGTHS
+
+def length_factor(temperature):
+    return 1 + COEFFICIENT * (temperature - REFERENCE_TEMP)
+
 
 def scale_poly(text, factor):
     """Netlist text with the l= of every res_xhigh_po instance times factor, and the count."""
@@ -50,79 +62,173 @@ def scale_poly(text, factor):
     return "\n".join(lines) + "\n", count
 
 
-def copy_project(folder, factor):
-    """Benches, configurations and scaled cells of the project in folder."""
-    shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(ROOT / "benches", folder / "benches", ignore=shutil.ignore_patterns("__pycache__"))
-    (folder / "signoff").mkdir(parents=True)
-    for source in (ROOT / "signoff").glob("*.toml"):
-        shutil.copy(source, folder / "signoff")
-    (folder / "spice").mkdir()
-    total = 0
-    for source in sorted((ROOT / "spice").glob("*.spice")):
+def scale_files(sources, factor):
+    """Scaled text of every (name, text) pair, and the count. Fails where no poly is found."""
+    parts, total = [], 0
+    for name, text in sources:
         try:
-            text, count = scale_poly(source.read_text(), factor)
+            scaled, count = scale_poly(text, factor)
         except PolyError as error:
-            raise PolyError(f"{source.name}: {error}") from None
-        (folder / "spice" / source.name).write_text(text)
+            raise PolyError(f"{name}: {error}") from None
+        parts.append(scaled)
         total += count
     if total == 0:
-        raise PolyError("no res_xhigh_po instance to scale")
+        raise PolyError(f"no res_xhigh_po instance to scale in {', '.join(name for name, _ in sources)}")
+    return "".join(parts), total
 
-    # The benches simulate the drawn core from its merged extraction, whose resistors scale too.
-    extracted = ROOT / "build" / "extracted" / "csa_core_merged.spice"
-    layout = ROOT / "build" / "gds" / "csa_core.gds"
-    for built in (extracted, layout):
-        if not built.is_file():
-            raise PolyError(f"{built.relative_to(ROOT)} is missing (make extracted)")
-    (folder / "build" / "gds").mkdir(parents=True)
-    (folder / "build" / "extracted").mkdir(parents=True)
-    shutil.copy(layout, folder / "build" / "gds")
-    text, count = scale_poly(extracted.read_text(), factor)
-    if count == 0:
-        raise PolyError("no res_xhigh_po instance in the extracted core")
-    (folder / "build" / "extracted" / extracted.name).write_text(text)
-    return total + count
+
+# DECKS
+
+def compose(deck, header, cells, parents):
+    """A bench deck on the scaled cells, its own includes of the parents and guesses replaced."""
+    title, *body = deck.splitlines()
+    # The guesses carry a default of the guess parameter, which the corner's own
+    # value in the header must follow to override it.
+    lines = [title, f".include {NODESET}", f".include {header}", f".include {cells}", f".include {parents}"]
+    for line in body:
+        fields = line.split()
+        if fields and fields[0].lower() in (".include", ".inc", ".lib"):
+            if len(fields) != 2 or fields[1] not in INCLUDES:
+                raise PolyError(f"unexpected line {line.strip()!r} in the deck")
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 # RUNS
 
-def run(folder, corner):
-    """Guesses of the scaled copy, then the pulse bench at its corner."""
-    guesses = subprocess.run([sys.executable, "benches/make_nodeset.py"], cwd=folder,
-                             capture_output=True, text=True)
-    if guesses.returncode != 0:
-        raise PolyError(f"{corner}: operating-point guesses failed: {guesses.stderr.strip()[-500:]}")
-    return subprocess.Popen(["signoff", "sim", "signoff/channel.toml", "pulse", "--corner", corner,
-                             "--samples", "0", "-j", "1"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
+def check_init(directory):
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", directory)) / ".spiceinit"
+    if not init.is_file():
+        raise PolyError(f"no .spiceinit at {init}")
+    lines = [line.strip() for line in init.read_text().splitlines()]
+    for needed in ("set num_threads=1", "set enable_noisy_r"):
+        if needed not in lines:
+            raise PolyError(f"{init} lacks '{needed}'")
+
+
+def simulate(directory, name, text):
+    (directory / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (directory / f"{name}.log").write_text(log)
+    # ngspice exits 0 after a failed control line, and a missing vector is only a warning.
+    failed = [line for line in log.splitlines()
+              if "error" in line.lower() or line.lower().startswith("warning from checkvalid")]
+    if run.returncode != 0 or failed:
+        raise PolyError(f"{name}: ngspice failed: {failed[0].strip() if failed else run.returncode}")
+    return log
+
+
+def initial_solutions(log):
+    """Node voltages of every initial transient solution in a log, by name."""
+    lines = log.splitlines()
+    starts = [number for number, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if not starts:
+        raise PolyError("no initial transient solution in the log")
+    solutions = []
+    for start in starts:
+        rules = [number for number in range(start + 2, min(start + 8, len(lines)))
+                 if lines[number].split() == ["----", "-------"]]
+        if not rules:
+            raise PolyError(f"log line {start + 1}: no node table under the initial transient solution")
+        nodes = {}
+        for line in lines[rules[0] + 1:]:
+            fields = line.split()
+            if not fields:
+                break
+            try:
+                name, value = fields[0], float(fields[1])
+            except (IndexError, ValueError):
+                raise PolyError(f"unparsable line {line.strip()!r} in the initial transient solution") from None
+            if len(fields) != 2:
+                raise PolyError(f"unparsable line {line.strip()!r} in the initial transient solution")
+            if not name.endswith("#branch"):
+                nodes[name] = value
+        if not nodes:
+            raise PolyError("an initial transient solution with no nodes")
+        solutions.append(nodes)
+    return solutions
+
+
+def check_run(log, temperature, supply):
+    """The run's temperature, and every node of its operating point within the supplies."""
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if not temperatures:
+        raise PolyError("the deck ran no analysis")
+    if any(abs(value - temperature) > 0.01 for value in temperatures):
+        raise PolyError(f"the deck ran at {sorted(temperatures)} C, not {temperature:g} C")
+    if re.search(r"(?i)transient op", log):
+        raise PolyError("the operating point converged only through ngspice's transient fallback")
+    for nodes in initial_solutions(log):
+        outside = [f"{name} at {value:g} V" for name, value in nodes.items()
+                   if not -RAIL_MARGIN <= value <= supply + RAIL_MARGIN]
+        if outside:
+            raise PolyError(f"false operating point: {', '.join(outside[:3])}")
+
+
+def environment():
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "directory": Path(os.environ["SIGNOFF_DIR"]),
+            "temperature": float(os.environ["SIGNOFF_TEMP"]),
+            "supply": max(float(os.environ["SIGNOFF_VDD"]), float(os.environ.get("SIGNOFF_VDDP", 0))),
+        }
+    except KeyError as missing:
+        raise PolyError(f"{missing.args[0]} is not set") from None
+    except ValueError as error:
+        raise PolyError(f"a corner setting is not a number: {error}") from None
 
 
 def main():
     try:
-        runs = {}
-        for corner, factor in SCALES.items():
-            count = copy_project(WORK / corner, factor)
-            print(f"{corner}: {count} res_xhigh_po lengths times {factor}")
-            runs[corner] = run(WORK / corner, corner)
-    except (PolyError, OSError) as error:
+        settings = environment()
+        directory = settings["directory"]
+        check_init(directory)
+        factor = length_factor(settings["temperature"])
+
+        # The drawn core's extraction is among the leaf cells, so its resistors scale too.
+        netlist = settings["netlist"]
+        cells, cell_count = scale_files([(netlist.name, netlist.read_text())], factor)
+        parents, parent_count = scale_files(
+            [(f"{name}.spice", (SPICE / f"{name}.spice").read_text()) for name in PARENTS], factor)
+        cells_path, parents_path = directory / "poly_cells.spice", directory / "poly_parents.spice"
+        cells_path.write_text(cells)
+        parents_path.write_text(parents)
+
+        # One deck after the other, to hold the bench to one thread.
+        for name in DECKS:
+            deck = compose((BENCHES / f"{name}.sp").read_text(), settings["header"], cells_path, parents_path)
+            log = simulate(directory, name, deck)
+            try:
+                check_run(log, settings["temperature"], settings["supply"])
+            except PolyError as error:
+                raise PolyError(f"{name}: {error}") from None
+
+        pulse = measure.measure_pulse(str(directory))
+        noise = measure.measure_noise(str(directory))
+        figures = {
+            "length_factor": factor,
+            "scaled_resistors": cell_count + parent_count,
+            "peaking_us": pulse["peaking_us"],
+            "gain_mv_fc": pulse["gain_mv_fc"],
+            "tail_pct": pulse["tail_pct"],
+            "enc_e": noise["enc_e"],
+            "vnoise_uv": noise["vnoise_uv"],
+            "noise_gain_mv_fc": noise["gain_mv_fc"],
+        }
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise PolyError(f"{name} is not finite")
+    except (OSError, PolyError, measure.MeasureError) as error:
         print(f"poly_tc: {error}", file=sys.stderr)
         return 1
 
-    failed = []
-    for corner, process in runs.items():
-        output, _ = process.communicate()
-        (WORK / corner / "pulse.log").write_text(output)
-        figures = [match[2] for match in map(FIGURES.match, output.splitlines()) if match and match[1] == corner]
-        if not figures:
-            failed.append(corner)
-            print(f"{corner}: no pulse figures, see {WORK / corner / 'pulse.log'}", file=sys.stderr)
-            continue
-        print(f"{corner}, poly lengths times {SCALES[corner]}: {figures[0]}")
-        for line in output.splitlines():
-            if line.startswith("row "):
-                print(f"  {line}")
-    return 1 if failed else 0
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -92,8 +92,10 @@ def transistor(x, y, w, l, fingers, implant, bar="top", strap=True, metal=True):
 
 def resistor(x, top_y, w, l):
     """A straight res_xhigh_po with the heads of the kit's generator; returns the bottom and top pads."""
+    # Lengths off the 5 nm grid (11.666 um) are drawn to the nearest grid point, which
+    # moves the value by less than 0.1 %.
     head = 2.08
-    bottom_y = top_y - l - 2 * head
+    bottom_y = top_y - round(l / 0.005) * 0.005 - 2 * head
     box(POLY, x - w / 2, bottom_y, x + w / 2, top_y)
     box(POLYRES, x - w / 2, bottom_y + head, x + w / 2, top_y - head)
     box(PSDM, x - w / 2 - 0.11, bottom_y - 0.11, x + w / 2 + 0.11, top_y + 0.11)
@@ -128,7 +130,7 @@ DUMMY = 2 * SD + UNIT_L
 LEFT, ARRAY_END = -GAP - DUMMY, COLUMNS * SLOT - GAP
 RIGHT = ARRAY_END + GAP
 X_TRUNK, IN_TRUNK, VDDP_BAR = (-3.5, RIGHT + DUMMY + 2.5), (-5.5, RIGHT + DUMMY + 4.5), (-7.5, RIGHT + DUMMY + 6.5)
-XR_TRUNK, VREF_TRUNK = REPLICA[1] * SLOT + 10.3, REPLICA[1] * SLOT + 11.2
+XR_TRUNK, VREF_TRUNK = REPLICA[1] * SLOT + 10.3, REPLICA[1] * SLOT + 11.7
 
 dummies = 0
 
@@ -231,9 +233,9 @@ tap(VSS_X[0] - 0.5, VSS_X[1] + 0.5, -7.5, PSDM)
 CAS_TOP = -9.0
 A_X, A_OUT = CAS_TOP - 1.2, CAS_TOP - 3.1  # x and xr line, outn and vref line
 casr_x = XR_TRUNK - SD / 2
-cas_x = casr_x - GAP - (6 * 0.9 + SD)
-cas, cas_bar = transistor(cas_x, CAS_TOP - 10, 10, 0.5, 6, NSDM)
-casr, casr_bar = transistor(casr_x, CAS_TOP - 4, 4, 0.5, 1, NSDM)
+cas_x = casr_x - GAP - (12 * (1 + SD) + SD)
+cas, cas_bar = transistor(cas_x, CAS_TOP - 10, 10, 1, 12, NSDM)
+casr, casr_bar = transistor(casr_x, CAS_TOP - 8, 8, 1, 1, NSDM)
 box(POLY, cas_bar[0], cas_bar[1], casr_bar[2], cas_bar[3])
 box(MET1, cas_bar[0], cas_bar[1], casr_bar[2], cas_bar[3])
 label(MET1, "vbc", cas_bar[0] + 0.5, (cas_bar[1] + cas_bar[3]) / 2)
@@ -251,21 +253,23 @@ via2(casr[1], A_OUT)
 # FOLDING SOURCE
 # Xfoldr sits between the two halves of Xfold, under the xr trunk.
 tap(VSS_X[0] - 0.5, VSS_X[1] + 0.5, CAS_TOP - 11.5, PSDM)
-FOLD_TOP = CAS_TOP - 12.8
+FOLD_TOP, FOLD_W, FOLD_L = CAS_TOP - 12.8, 16, 4
+FOLD_BOTTOM = FOLD_TOP - FOLD_W
 B_X = FOLD_TOP - 1.2
-SF_RAIL = FOLD_TOP - 5.2
+SF_RAIL = FOLD_BOTTOM - 1.2
+LOW_TAP = SF_RAIL - 1.1
 foldr_x = XR_TRUNK - SD / 2
-foldr, foldr_bar = transistor(foldr_x, FOLD_TOP - 4, 4, 4, 1, NSDM)
-left_x = foldr_x - GAP - (16 * 4.4 + SD)
-left, left_bar = transistor(left_x, FOLD_TOP - 4, 4, 4, 16, NSDM)
-right, right_bar = transistor(foldr_x + 4.8 + GAP, FOLD_TOP - 4, 4, 4, 17, NSDM)
+foldr, foldr_bar = transistor(foldr_x, FOLD_BOTTOM, FOLD_W, FOLD_L, 1, NSDM)
+half = 16 * (FOLD_L + SD) + SD
+left, left_bar = transistor(foldr_x - GAP - half, FOLD_BOTTOM, FOLD_W, FOLD_L, 16, NSDM)
+right, right_bar = transistor(foldr_x + FOLD_L + 2 * SD + GAP, FOLD_BOTTOM, FOLD_W, FOLD_L, 16, NSDM)
 box(POLY, left_bar[0], left_bar[1], right_bar[2], left_bar[3])
 box(MET1, left_bar[0], left_bar[1], right_bar[2], left_bar[3])
 label(MET1, "vbn", left_bar[0] + 0.5, (left_bar[1] + left_bar[3]) / 2)
 for strips in (left, right):
     for index, centre in enumerate(strips):
         if index % 2 == 0:
-            box(MET1, centre - 0.16, SF_RAIL + 0.3, centre + 0.16, FOLD_TOP - 4)
+            box(MET1, centre - 0.16, SF_RAIL + 0.3, centre + 0.16, FOLD_BOTTOM)
         else:
             via1(centre, B_X)
 box(MET1, left[0] - 0.2, SF_RAIL, right[-1] + 0.2, SF_RAIL + 0.6)
@@ -277,13 +281,19 @@ via1(foldr[0], B_X)
 via2(foldr[0], B_X)
 
 # DEGENERATION RESISTORS
-RES_TOP = SF_RAIL - 1.5
-rsf = resistor(foldr[0] - 4.1, RES_TOP, 5.73, 1.69)
-rsfr = resistor(foldr[1], RES_TOP, 0.69, 6.6)
+RES_TOP = LOW_TAP - 1.5
+rsf = resistor(foldr[0] - 4.1, RES_TOP, 5.73, 3.171)
+rsfr = resistor(foldr[1], RES_TOP, 0.69, 11.666)
 box(MET1, rsf[1][0], rsf[1][3], rsf[1][2], SF_RAIL + 0.3)
+
+# A 16 um finger leaves its lower end over 15 um from the tap above (LU.2), so a second
+# tap runs under the sf rail, cut where Xrsf's head rises to the rail.
+tap(VSS_X[0] - 0.5, rsf[1][0] - 0.5, LOW_TAP, PSDM)
+tap(rsf[1][2] + 0.5, VSS_X[1] + 0.5, LOW_TAP, PSDM)
+
 sfr_y = round((rsfr[1][1] + rsfr[1][3]) / 2, 2)
-via1(foldr[1], FOLD_TOP - 3.5)
-box(MET2, foldr[1] - 0.3, sfr_y - 0.3, foldr[1] + 0.3, FOLD_TOP - 3.2)
+via1(foldr[1], FOLD_BOTTOM + 0.5)
+box(MET2, foldr[1] - 0.3, sfr_y - 0.3, foldr[1] + 0.3, FOLD_BOTTOM + 0.8)
 via1(foldr[1], sfr_y)
 VSS_RAIL = rsfr[0][1] - 1.3
 tap(VSS_X[0] - 0.5, VSS_X[1] + 0.5, VSS_RAIL, PSDM)

@@ -3,11 +3,12 @@
 Xcore in out vref vbn vbcf vddp vss csa_core
 
 * BIAS FILTERS
-* The folding source mirrors the 10 uA reference up 33 times, and the load source eight times,
+* The folding source mirrors the 10 uA reference up 32 times, and the load source eight times,
 * so the reference's own noise would dominate the ENC. All four gates are fed through
-* 1 kHz low-passes, which the power-on bypass shorts while the supply comes up.
-Xrfn vbnd vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
-Xcfn vbn vss sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF, corner 1 kHz
+* low-passes (250 Hz on vbn, 1 kHz on the others), which the power-on bypass shorts
+* while the supply comes up.
+Xrfn vbnd vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=2712  ; 20 Mohm, since the folding source carries 32 times its reference's noise
+Xcfn vbn vss sky130_fd_pr__cap_mim_m3_1 w=126 l=126  ; 32 pF, corner 250 Hz
 Xrfp vbp vbpf vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
 Xcfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=89 l=89  ; 16 pF to the load source
 Xrfq vbpc vbpcf vss sky130_fd_pr__res_xhigh_po_0p35 l=1356  ; 10 Mohm
@@ -73,8 +74,8 @@ Xnp1 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6
 Xnp2 nfd ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA for the folding-source diode
 Xpfd nfd nfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; turns it round
 Xpfm vbnd nfd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; mirrors Xpfd, 10 uA into Xnfd
-Xnfd vbnd vbnd snfd vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; degenerated like one finger of the folding source
-Xrnfd snfd vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.6  ; 20.8 kohm
+Xnfd vbnd vbnd snfd vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6  ; degenerated like one finger of the folding source
+Xrnfd snfd vss vss sky130_fd_pr__res_xhigh_po_0p69 l=12.12  ; 38.2 kohm, 4 % above 32 times Xrsf, which sets the input branch at 257 uA
 
 * PMOS LOAD BIAS
 Xpb0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; unit of the load source
@@ -82,14 +83,14 @@ Xpb1 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2
 
 * CASCODE BIAS
 Xpc0 vbc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA into the stack
-Xcb1 vbc vbc ncs vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6  ; cascode density, body effect included
-Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; triode, sets the folding node level
+Xcb1 vbc vbc ncs vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  ; cascode density, body effect included
+Xcb2 ncs vbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3.6 ad=0.15 as=0.15 pd=1.6 ps=1.6  ; triode, sets x near 0.68 V for the folding source's drop
 
 * CASCODE LOAD
 Xload n5 vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=43  ; 74 uA, eight units, so the cascode branch keeps 50 uA at slow
 Xlcas out vbpcf n5 vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.86 pd=68.6 ps=73  ; cascode, long for output resistance
-Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=1.22 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share, tuned for vref at the input level of the drawn core
-Xlcasr vref vbpcf n5r vdd sky130_fd_pr__pfet_01v8 w=2.44 l=1 ad=0.55 as=0.55 pd=4.5 ps=4.5  ; replica of the load cascode
+Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=1.42 l=1 ad=0.5 as=0.5 pd=4.3 ps=4.3  ; replica branch share, tuned for vref at the input level of the drawn core
+Xlcasr vref vbpcf n5r vdd sky130_fd_pr__pfet_01v8 w=2.84 l=1 ad=0.55 as=0.55 pd=4.5 ps=4.5  ; replica of the load cascode
 
 * LOADS
 Xcl out vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  ; 3 pF, CSA loop compensation

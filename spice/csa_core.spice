@@ -3,9 +3,11 @@
 * INPUT DEVICE
 * 40 units of 28 fingers x 15 um x 0.35 um, 5880 um2 of gate at 6.25 uA each.
 * The shaping time is fixed, so the weak-inversion optimum is the largest gate
-* area that the area limit allows at the largest current that keeps the device
-* in weak inversion (IC about 0.06 at 250 uA); L = 0.35 um keeps vin low enough
-* for the cascode load at fast and high enough for the opamp pairs at slow.
+* area that the area limit allows at the input branch's current. One unit reads
+* gm/Id of 18 /V at tt and 23 /V at a tenth of its current (model bench), so it
+* sits in moderate inversion (IC near 0.4), where gm/Id is still within a quarter
+* of its weak-inversion limit. L = 0.35 um keeps vin low enough for the cascode
+* load at fast and high enough for the opamp pairs at slow.
 Xin00 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
 Xin01 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
 Xin02 x in vddp vddp sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=28 ad=121.8 as=121.8 pd=856 ps=856
@@ -95,14 +97,14 @@ Xdum34 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
 Xdum35 vddp vddp vddp vddp sky130_fd_pr__pfet_01v8 w=2 l=0.35
 
 * FOLDING SOURCE
-* Degeneration keeps the source's own noise near 4kT/R, a third of the input device's,
-* where the bare device gave several times the input device's noise.
-Xfold x vbn sf vss sky130_fd_pr__nfet_01v8 w=132 l=4 nf=33 ad=38.3 as=38.3 pd=268 ps=268  ; 320 uA, long L for flicker
-Xrsf sf vss vss sky130_fd_pr__res_xhigh_po_5p73 l=1.69  ; 630 ohm, 0.2 V drop
-Xfoldr xr vbn sfr vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; one finger of the folding source
-Xrsfr sfr vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.6  ; 33 times Xrsf
+* A low Vdsat lets the degeneration take 0.37 V, so the source's noise current falls
+* toward 4kT/R and its flicker is cut by (1 + gm R)^2.
+Xfold x vbn sf vss sky130_fd_pr__nfet_01v8 w=512 l=4 nf=32 ad=148.5 as=153.6 pd=1028 ps=1060  ; 320 uA, 32 fingers of 10 uA, Vdsat 0.14 V, 2048 um2 against flicker
+Xrsf sf vss vss sky130_fd_pr__res_xhigh_po_5p73 l=3.171  ; 1.15 kohm
+Xfoldr xr vbn sfr vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6  ; one finger of the folding source
+Xrsfr sfr vss vss sky130_fd_pr__res_xhigh_po_0p69 l=11.666  ; 36.8 kohm, 32 times Xrsf
 
 * CASCODE
-Xcas outn vbc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=124 ps=124  ; 60 uA, fast folding pole
-Xcasr vref vbc xr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; cascode density
+Xcas outn vbc x vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=248 ps=248  ; 75 uA, gate area against its flicker at x
+Xcasr vref vbc xr vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6  ; cascode density
 .ends csa_core

@@ -6,8 +6,8 @@ Xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.
 Xsink out ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.3 ps=27.5  ; 20 uA, v4 swings down to 0.26 V at slow
 
 * INPUT PAIR
-Xin1 d1 inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  ; near weak inversion at 5 uA, Vgs low enough for vref at slow
-Xin2 d2 inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  ; matches Xin1
+Xin1 d1 inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 nf=6 ad=8.7 as=10.15 pd=61.7 ps=71.9  ; near weak inversion at 5 uA, Vgs low enough for vref at slow, 90 um2 against flicker
+Xin2 d2 inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=1.5 nf=6 ad=8.7 as=10.15 pd=61.7 ps=71.9  ; matches Xin1
 
 * MIRROR LOAD
 Xld1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; 5 uA, Vsg about 1 V keeps d2 high enough for the pair

@@ -40,86 +40,78 @@ def test_poly_length_must_be_a_number(name):
         poly_tc.scale_poly(case(name), 1.0675)
 
 
-# PROJECT COPY
-
-def project(tmp_path, cells):
-    root = tmp_path / "project"
-    for folder in ("benches", "signoff", "spice"):
-        (root / folder).mkdir(parents=True)
-    (root / "benches" / "pulse.sp").write_text("pulse bench\n.end\n")
-    (root / "signoff" / "channel.toml").write_text('include = "signoff/channel.limits.toml"\n')
-    (root / "signoff" / "pending").write_text("row reason\n")
-    for name, text in cells.items():
-        (root / "spice" / name).write_text(text)
-    (root / "build" / "gds").mkdir(parents=True)
-    (root / "build" / "gds" / "csa_core.gds").write_bytes(b"layout")
-    (root / "build" / "extracted").mkdir(parents=True)
-    (root / "build" / "extracted" / "csa_core_merged.spice").write_text(
-        ".subckt csa_core a b\nX1 a b b sky130_fd_pr__res_xhigh_po_0p69 l=100\n.ends csa_core\n")
-    return root
+@pytest.mark.parametrize("temperature, factor", [(0, 1.0675), (27, 1.0), (70, 0.8925)])
+def test_factor_follows_temperature(temperature, factor):
+    assert poly_tc.length_factor(temperature) == pytest.approx(factor, abs=1e-12)
 
 
-def test_copy_scales_every_cell(tmp_path, monkeypatch):
-    root = project(tmp_path, {"a.spice": case("poly_cells.spice"), "b.spice": case("poly_cells.spice")})
-    monkeypatch.setattr(poly_tc, "ROOT", root)
-    target = tmp_path / "copy"
-    assert poly_tc.copy_project(target, 0.8925) == 7
-    assert " l=89.25 " in (target / "spice" / "b.spice").read_text()
-    assert " l=89.25" in (target / "build" / "extracted" / "csa_core_merged.spice").read_text()
-    assert (target / "build" / "gds" / "csa_core.gds").read_bytes() == b"layout"
-    assert (target / "benches" / "pulse.sp").read_text() == "pulse bench\n.end\n"
-    assert (target / "signoff" / "channel.toml").is_file()
-    assert not (target / "signoff" / "pending").exists()
+def test_files_scale_together():
+    text, count = poly_tc.scale_files([("a.spice", case("poly_cells.spice")),
+                                       ("b.spice", case("poly_no_poly.spice"))], 0.8925)
+    assert count == 3
+    assert " l=89.25 " in text
+    assert "Xc1 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in text
 
 
-def test_copy_without_extracted_core_fails(tmp_path, monkeypatch):
-    root = project(tmp_path, {"a.spice": case("poly_cells.spice")})
-    (root / "build" / "extracted" / "csa_core_merged.spice").unlink()
-    monkeypatch.setattr(poly_tc, "ROOT", root)
-    with pytest.raises(poly_tc.PolyError):
-        poly_tc.copy_project(tmp_path / "copy", 1.0675)
-
-
-def test_copy_without_poly_fails(tmp_path, monkeypatch):
-    cells = {"a.spice": ".subckt a x y\nXc1 x y sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends a\n"}
-    monkeypatch.setattr(poly_tc, "ROOT", project(tmp_path, cells))
+def test_netlist_without_poly_fails():
     with pytest.raises(poly_tc.PolyError, match="no res_xhigh_po"):
-        poly_tc.copy_project(tmp_path / "copy", 1.0675)
+        poly_tc.scale_files([("cells.spice", case("poly_no_poly.spice"))], 1.0675)
 
 
-def test_copy_names_the_cell_with_a_bad_length(tmp_path, monkeypatch):
-    monkeypatch.setattr(poly_tc, "ROOT", project(tmp_path, {"bad.spice": case("poly_bad_length.spice")}))
+def test_bad_length_names_its_file():
     with pytest.raises(poly_tc.PolyError, match="bad.spice"):
-        poly_tc.copy_project(tmp_path / "copy", 1.0675)
+        poly_tc.scale_files([("good.spice", case("poly_cells.spice")),
+                             ("bad.spice", case("poly_bad_length.spice"))], 1.0675)
 
 
-# FIGURES
+# DECKS
 
-class FinishedRun:
-    def __init__(self, output):
-        self.output = output
+def test_deck_takes_the_scaled_cells_and_the_guesses_first():
+    lines = poly_tc.compose(case("poly_deck.sp"), "/run/header.spice", "/run/cells.spice",
+                            "/run/parents.spice").splitlines()
+    assert lines[:5] == ["pulse case: a bench deck with the includes of the channel",
+                         f".include {poly_tc.NODESET}", ".include /run/header.spice",
+                         ".include /run/cells.spice", ".include /run/parents.spice"]
+    assert len([line for line in lines if line.startswith(".include")]) == 4
+    assert "Xch in cal test out vdd vddp vss channel" in lines
+    assert lines[-1] == ".end"
 
-    def communicate(self):
-        return self.output, None
+
+def test_deck_with_another_include_fails():
+    with pytest.raises(poly_tc.PolyError, match="spice/opamp.spice"):
+        poly_tc.compose(case("poly_deck_other_include.sp"), "h", "c", "p")
 
 
-SLOW = "pulse slow: gain_mv_fc=8.6, peaking_us=1.38, tail_pct=0.07\n"
-FAST = "pulse fast: gain_mv_fc=10.7, peaking_us=0.68, tail_pct=0.12\n"
+# RUN CHECKS
+
+def test_operating_point_is_read():
+    (nodes,) = poly_tc.initial_solutions(case("poly_run.log"))
+    assert nodes["in"] == 0.854151
+    assert nodes["vdd"] == 1.7
+    assert not any(name.endswith("#branch") for name in nodes)
+    poly_tc.check_run(case("poly_run.log"), 0, 1.7)
 
 
-@pytest.mark.parametrize("outputs, failed", [
-    ({"slow": SLOW, "fast": FAST}, None),
-    ({"slow": SLOW, "fast": "error: ngspice failed\n"}, "fast"),
-    ({"slow": FAST, "fast": FAST}, "slow"),  # another corner's figures do not count
+@pytest.mark.parametrize("name, temperature, message", [
+    ("poly_run_false.log", 0, "false operating point: in at 312.4 V"),
+    ("poly_run_no_table.log", 0, "no node table"),
+    ("poly_run_fallback.log", 0, "transient fallback"),
+    ("poly_run.log", 70, "not 70 C"),
+    ("poly_cells.spice", 0, "no analysis"),
 ])
-def test_each_corner_must_print_its_figures(tmp_path, monkeypatch, capsys, outputs, failed):
-    monkeypatch.setattr(poly_tc, "ROOT", project(tmp_path, {"a.spice": case("poly_cells.spice")}))
-    monkeypatch.setattr(poly_tc, "WORK", tmp_path / "work")
-    monkeypatch.setattr(poly_tc, "run", lambda folder, corner: FinishedRun(outputs[corner]))
-    assert poly_tc.main() == (1 if failed else 0)
-    printed = capsys.readouterr()
-    if failed:
-        assert f"{failed}: no pulse figures" in printed.err
-    else:
-        assert "slow, poly lengths times 1.0675: gain_mv_fc=8.6" in printed.out
-        assert "fast, poly lengths times 0.8925: gain_mv_fc=10.7" in printed.out
+def test_bad_run_fails(name, temperature, message):
+    with pytest.raises(poly_tc.PolyError, match=message):
+        poly_tc.check_run(case(name), temperature, 1.7)
+
+
+def test_supply_bounds_the_operating_point():
+    with pytest.raises(poly_tc.PolyError, match="vdd at 1.7 V"):
+        poly_tc.check_run(case("poly_run.log"), 0, 1.5)
+
+
+def test_missing_corner_setting_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, "0")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert poly_tc.main() == 1
+    assert "SIGNOFF_NETLIST is not set" in capsys.readouterr().err
