@@ -13,5 +13,5 @@ Xc3 v3 n3 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  ; C3 = 2 pF, tau 0.343 us
 Xrin4 v3 n4 vss sky130_fd_pr__res_xhigh_po_2p85 l=119.05  ; Rin4 = 85.3 kohm
 Xamp2 vref n4 out ib2 vdd vss opamp
 Xr4 out n4 vss sky130_fd_pr__res_xhigh_po_2p85 l=491.3  ; R4 = 352 kohm, gain 4.12 for the ballistic deficit and 10 mV/fC at tt
-Xc4 out n4 sky130_fd_pr__cap_mim_m3_1 w=21.75 l=21.75  ; C4 = 0.959 pF, tau 0.337 us, trims the peaking time for the slower buffer
+Xc4 out n4 sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6  ; C4 = 0.946 pF, tau 0.333 us, trims the peaking time for the slower buffer
 .ends shaper

@@ -260,31 +260,133 @@ The opamp pair misses the 10 % aim by 1.4 % at ff, 70 C and 1.7 V. Doubling the 
 
 The first version kept the old start-up, which pulls vbp into vbn. At slow the cell took 25.6 us to settle after a 1 us ramp (startup bench), because the xn2 branch conducts only once vg3 is up, and vg3 is fed from the same mirror. Injecting into vg3 left the cell in a state with vg3 at 0.5 V and no current. The injector now pulls vbp to vss, sensed on vg3, and the bench settles in 4.2 us to 5.3 us at the three corners.
 
+## Noise
+
+The noise_breakdown bench runs the noise bench's circuit with one point per summary, so that ngspice's noise2 plot holds each source's noise integrated over 10 Hz to 100 MHz. benches/breakdown.py counts every source once (a device's total and not its parts, a resistor body's total and not its thermal part), groups the sources by block, maps the devices of the drawn core by the nets they join, and prints each group's share of the output noise power with its flicker part. It fails when the shares add to less than 95 % or more than 105 %. Every run below added to 100.0 %. `make noise-breakdown` runs it at tt, slow and fast. The shares are of the output noise power, so a share of x % removed takes the ENC down by a factor of sqrt(1 - x/100).
+
+### Before the change
+
+On the netlists of commit f4bfaf4 with the extracted core (`signoff sim noise_breakdown`), the largest groups were as follows. The folding source's flicker part was 8.5 % at tt and the two opamp pairs' flicker parts 9.7 % and 8.0 %.
+
+| group | slow | tt | fast |
+|---|---|---|---|
+| input array | 23.8 % | 28.5 % | 34.2 % |
+| folding source | 13.0 % | 16.4 % | 19.3 % |
+| degeneration, 630 ohm | 5.5 % | 6.3 % | 6.5 % |
+| PZ-stage opamp pair | 15.9 % | 11.9 % | 8.9 % |
+| integrator 1 opamp pair | 11.6 % | 8.6 % | 6.3 % |
+| CSA load | 8.0 % | 8.9 % | 8.5 % |
+| cascode | 3.7 % | 3.4 % | 2.9 % |
+| R2 | 3.3 % | 2.7 % | 2.2 % |
+| bias cell | 2.7 % | 2.5 % | 2.0 % |
+| integrator 2 opamp pair | 2.5 % | 1.8 % | 1.4 % |
+| ENC | 1106 e | 1220 e | 1411 e |
+
+Two trials on that commit (noise and noise_breakdown at tt, extracted core) changed the PZ-stage pair alone, through an opamp copy of its own. At twice the gate area (28/0.7 um) the ENC fell to 1191.9 e and the pair's share from 11.9 % to 7.7 %. At twice the tail current (20 uA, with the output sink doubled) it fell only to 1211.7 e, the pair's share to 10.6 %, because the pair's noise was mostly flicker.
+
+### Attempt 1: folding source, cascode and opamp pairs
+
+- The folding source Xfold went from 33 fingers of 4/4 um to 32 fingers of 8/2 um, which halves its Vdsat to 0.14 V, so that its degeneration could take 1.15 kohm (0.38 V at tt) in place of 630 ohm. Its replica finger, its resistor (32 times Xrsf) and the reference diode Xnfd followed. The reference resistor is 4 % above 32 times Xrsf, which sets the input branch at 257 uA as before.
+- x was raised from 0.61 V to 0.68 V (Xcb2 3 um to 3.6 um long), which moves the slow corner's headroom from the cascode to the folding source.
+- The cascode went from 60/0.5 um to 120/1 um against its flicker.
+- The opamp pairs went from 20/0.5 um to 60/1.5 um, nine times the area at the same W/L.
+
+With the schematic core (`signoff sim --schematic`), this gave 986 e at tt and 1198 e at fast, against 1194 e and 1411 e on the schematic core before. The input array rose to 39.6 % of the power, the folding source with its degeneration fell to 18.9 %, and the opamp pairs to 7.5 % together. The CSA load (12.5 %) became the second source. An extra trial of the opamp pairs at 120/3 um read 1015 e at tt. Their added gate capacitance raised the PZ stage's noise gain, so 60/1.5 um was kept.
+
+At slow the degeneration's drop grows to 0.45 V, because the resistor is high there. The stepped-degeneration run below shows why 1.15 kohm was taken.
+
+### Attempt 2: degenerated CSA load
+
+The load Xload and its bias diodes Xpb0, Xpb1 and Xpc0 were each degenerated for a drop of 0.12 V (1.58 kohm under the load), with the replica load's share scaled. On top of attempt 1 this read 972 e at tt and 1173 e at fast (schematic core), with the load's share down from 12.5 % to 3.0 %. The rate bench at fast then read 5.9 % of droop against the 2 % of the rate_droop row, because the load cascode kept only 72 mV of margin at fast (core_margins bench). The load sits between vdd and a CSA output that rests at 1.26 V at fast, so the load and its cascode share only 0.64 V there. The attempt was dropped. A load of 64/2 um in place of 32/1 um, against its flicker, read 1000 e at tt and 1219 e at fast (extracted core), worse at fast for the same reason, and was dropped too.
+
+### Attempt 3: folding-source gate filter, integrator 1 and folding-source area
+
+The breakdown of attempt 1 put 3.6 % in the bias cell, most of it the flicker of its strong-inversion diode xn4. Doubling each bias filter capacitor in turn showed that it reached the output through the folding source's gate, which mirrors the reference 32 times. Only that gate's filter moved the ENC (965 e at tt with 32 pF against 982 e to 989 e for the other three). The design now takes these steps.
+
+- The vbn filter is 20 Mohm and 32 pF (250 Hz), which read 961 e at tt and 1170 e at fast on the schematic core, and the bias cell's share fell to 0.3 %.
+- Integrator 1 runs at half its impedance (Rin3 85.6 kohm, R3 171 kohm, C3 2 pF), at the same gain and time constant. On the extracted core this read 994 e at tt and 1204 e at fast, against 1004 e and 1213 e.
+- The folding source went to 32 fingers of 16/4 um, twice the gate area at the same W/L, against the flicker that its degeneration does not remove. On the schematic core this read 955 e at tt and 1158 e at fast, against 971 e and 1176 e.
+
+The design of attempt 3 is kept. Trials on the way that were not kept:
+
+| trial | tt | fast | why not kept |
+|---|---|---|---|
+| opamp tail currents doubled (all three opamps), on attempt 1 | 991 e | 1210 e | 0.5 % at fast for 0.17 mW |
+| PZ opamp at 20 uA from its own tap, with integrator 1 halved | 984 e | 1192 e | peaking time at fast 0.798 us, below the 0.810 us that had to be kept, and less flat delay against the spread |
+| input branch at 268 uA (reference resistor 8 % up), on attempt 1 | 973 e | 1179 e | beyond the specification's 250 uA by 7 % |
+| input branch at 263 uA, on the extracted core with the filter | 1037 e | 1224 e | worse, not looked into |
+
+### Stepped degeneration
+
+The core_margins bench prints Vds minus Vdsat of the CSA's own devices on the schematic core. With the degeneration stepped on the design of attempt 1 (the replica and the reference resistor in ratio), the margins at slow and the breakdown at tt read as follows (`signoff sim --schematic core_margins` at slow, noise and noise_breakdown at tt).
+
+| degeneration | drop at slow | folding source margin at slow | cascode margin at slow | folding source and degeneration at tt | ENC at tt |
+|---|---|---|---|---|---|
+| 630 ohm | 247 mV | 298 mV | 96 mV | 31.6 % | 1076 e |
+| 870 ohm | 339 mV | 205 mV | 96 mV | 24.4 % | 1022 e |
+| 1.15 kohm | 444 mV | 98 mV | 97 mV | 18.9 % | 986 e |
+| 1.4 kohm | 531 mV | 9 mV | 98 mV | 15.4 % | 970 e |
+
+1.15 kohm leaves the folding source and the cascode each about 100 mV at slow. 1.4 kohm would leave the folding source 9 mV.
+
+### Why 900 e is out of reach
+
+After attempt 3 the extracted channel reads 973 e at tt, 847 e at slow and 1178 e at fast (`signoff run` of this step), so the goal of 1200 e at every corner is met and held by the project row enc_corners. The stretch row's 900 e at tt is missed by 8 %, and the input array carries 44.7 % of the output noise power at tt, short of the half that was aimed at (`make noise-breakdown`).
+
+| group | slow | tt | fast |
+|---|---|---|---|
+| input array | 40.9 % | 44.7 % | 48.8 % |
+| CSA load | 13.8 % | 13.9 % | 12.0 % |
+| degeneration, 1.15 kohm | 9.1 % | 10.5 % | 11.1 % |
+| folding source | 4.5 % | 6.3 % | 8.5 % |
+| PZ-stage opamp pair | 7.3 % | 5.8 % | 4.8 % |
+| R2 | 5.5 % | 4.1 % | 3.1 % |
+| integrator 1 opamp pair | 3.3 % | 2.4 % | 1.9 % |
+| PZ-stage opamp load | 2.5 % | 2.0 % | 1.6 % |
+| cascode | 2.1 % | 1.8 % | 1.6 % |
+| integrator 1 resistors | 2.7 % | 2.0 % | 1.5 % |
+| bias filters | 1.0 % | 1.0 % | 0.8 % |
+| bias cell | 0.3 % | 0.3 % | 0.2 % |
+
+To reach 900 e at tt the power must fall to 86 % of today's, so 14 of the 55 points that are not the input array would have to go. The CSA load and the folding source with its degeneration hold 31 of them, and each is a current source at its headroom. The folding source carries 333 uA, and at slow its drop and the cascode below the CSA output leave each 100 mV of margin (stepped degeneration above), so more degeneration would put it in triode. The load carries 76 uA between vdd and a CSA output that rests at 1.26 V at fast, and attempt 2 showed that any drop taken from it fails the rate rows there. Without more headroom both stay near 4kT I over the voltage that they are given. The other 24 points are spread over the opamps (12 %), the resistors (7 %) and small sources, where the levers are N against the CSA's rise (design review, case 24), opamp current against power and the peaking-time spread (the PZ opamp trial above), and gate area, which had reached its best at 60/1.5 um. Three attempts of different designs are recorded above, and the stretch row stays printed as missed with its best figure of 973 e.
+
+### Failures met on the way
+
+- The core offset bench kept its own copy of the CSA's bias devices, so after the bias changed it still judged the old one. It now holds the new devices, and the replica load share was retuned from 1.22 um to 1.42 um (Xloadr, with Xlcasr at twice its width), which brought vref to within -3.81 mV to 4.03 mV of the input level over eight samples at every corner (`signoff sim signoff/csa_core.toml core_offset --samples 8`).
+- The new resistor lengths of 3.171 um and 11.666 um are off the kit's 5 nm grid, which gave 80 off-grid markers in KLayout's DRC. layout/csa_core.py now draws resistor bodies rounded to 5 nm (3.170 um and 11.665 um).
+- At 16 um fingers the lower end of the folding source's diffusion lay 16.5 um from the only p-tap, against Magic's 15 um rule (LU.2, 36 markers). A second tap row now runs under the sf rail, cut beside the point where Xrsf's head reaches the rail.
+- A low-Vth pair in the buffer (pfet_01v8_lvt) gave the tail 340 mV of margin at slow, but it is not among the devices that the specification allows. The buffer pair is now a pfet_01v8 of 480/0.15 um deep in weak inversion, with 2.6 pF of compensation in place of 2 pF, which gives the tail 132 mV at slow (margins bench). With 2 pF the buffer's phase margin fell to 63.2 degrees at fast.
+- The wider shaping resistors at unchanged values left the lowest of eight gain samples at slow at 8.640 mV/fC. Rin4 was lowered by 4.4 % to re-centre the gain, and C4 trimmed to 0.959 pF to take back the 7 ns that the buffer's larger compensation added at slow.
+
+### Gain over mismatch
+
+Over eight mismatch samples at slow the gain of commit f4bfaf4 spread from 8.37 mV/fC to 9.12 mV/fC. By hand, with equal time constants, the gain moves as -dRin3 - dRin4 + (2/3)(dR3 + dR4 + dR2), and the kit's mismatch of 4.64 %/sqrt(w l) on 0.69 um strips gives 1.44 % of gain sigma. Runs of sample 1 with parts of the mismatch removed confirmed it: without resistor mismatch the gain read 8.710 mV/fC against 8.368 mV/fC, without the four shaper resistors' alone 8.686 mV/fC, and without the MIM mismatch 8.369 mV/fC, so the copies' and C2's ratios do not matter. In sample 8 the opamp offsets also lifted the buffer input until the old buffer tail left saturation. The shaping resistors and R2 are now 2.85 um strips at the same values, and the gain over eight samples at slow spread from 9.04 mV/fC to 9.21 mV/fC on those blocks (`signoff sim pulse --corner slow --samples 8`). The return over mismatch comes from the mismatch between Mf1 and its five copies. With those six devices matched, sample 1 read 0.037 % in place of 0.736 %.
+
 ## Crossings
 
-`make crossings` runs the bias-law, pulse, start-up, margins and stability benches through `signoff sim benches/crossings.toml`, a configuration that includes signoff/channel.toml and adds the four crossings of the corner ranges as corners of their own, and signoff judges every row there, mismatch samples included. Each crossing has operating-point guesses of its own, picked by a guess parameter that only the crossings set (the locked corners are still picked by supply). With the supply-picked guesses, ss at 0 C and 1.9 V stopped on sqrt errors in the nominal pulse run and five of eight samples. benches/poly_tc.py then runs the pulse bench on a copy of the project whose res_xhigh_po lengths, the extracted core's included, are scaled by 1.0675 at slow and 0.8925 at fast (about -0.25 %/K from 27 C), because ngspice drops the kit's temperature coefficient and a corner cannot override the sheet resistance.
+`make crossings` runs the bias-law, pulse, start-up, margins, stability and disc benches through `signoff sim benches/crossings.toml`, a configuration that includes signoff/channel.toml and adds the four crossings of the corner ranges as corners of their own, and signoff judges every row there, mismatch samples included. Each crossing has operating-point guesses of its own, picked by a guess parameter that only the crossings set (the locked corners are still picked by supply). With the supply-picked guesses, ss at 0 C and 1.9 V stopped on sqrt errors in the nominal pulse run and five of eight samples. The target then runs the poly_tc bench at slow and fast, whose cells have their res_xhigh_po lengths, the extracted core's included, scaled by 1 - 0.0025 (T - 27 C), because ngspice drops the kit's temperature coefficient and a corner cannot override the sheet resistance. Its rows poly_peaking_time and poly_enc also run in CI.
 
-The table is from `make crossings JOBS=6` on the netlists of commit 4da644e with the extracted core, which took 177 s. Every row that signoff judged at the crossings was met.
+The table is from `make crossings JOBS=5` on the netlists of the noise step (this commit, with the extracted core), which took 165 s. Every row that signoff judged at the crossings was met.
 
 | crossing | gain | peaking | return | peaking over 8 samples | worst phase margin | thinnest margin | input current |
 |---|---|---|---|---|---|---|---|
-| ss, 0 C, 1.9 V, typical passives | 9.71 mV/fC | 0.962 us | 0.084 % | 0.934 us to 0.980 us | 71.7 deg (buffer) | 40 mV (buffer tail) | 269 uA |
-| ff, 70 C, 1.7 V, typical passives | 9.41 mV/fC | 1.008 us | 0.179 % | 0.981 us to 1.025 us | 72.1 deg (buffer) | 160 mV (opamp pair) | 250 uA |
-| ss, 0 C, 1.7 V, low passives | 10.35 mV/fC | 0.783 us | 0.111 % | 0.758 us to 0.799 us | 65.8 deg (buffer) | 30 mV (buffer tail) | 263 uA |
-| ff, 70 C, 1.9 V, high passives | 8.71 mV/fC | 1.216 us | 0.182 % | 1.186 us to 1.235 us | 76.7 deg (buffer) | 187 mV (opamp pair) | 256 uA |
-| slow with the poly coefficient | 8.74 mV/fC | 1.242 us | 0.156 % | not run | not run | not run | not run |
-| fast with the poly coefficient | 10.08 mV/fC | 0.753 us | 0.135 % | not run | not run | not run | not run |
+| ss, 0 C, 1.9 V, typical passives | 10.31 mV/fC | 0.962 us | 0.082 % | 0.932 us to 0.979 us | 73.6 deg (buffer) | 142 mV (buffer tail) | 269 uA |
+| ff, 70 C, 1.7 V, typical passives | 10.04 mV/fC | 1.012 us | 0.171 % | 0.984 us to 1.030 us | 74.2 deg (buffer) | 127 mV (opamp pair) | 251 uA |
+| ss, 0 C, 1.7 V, low passives | 10.86 mV/fC | 0.783 us | 0.113 % | 0.757 us to 0.800 us | 67.0 deg (buffer) | 96 mV (opamp tail) | 263 uA |
+| ff, 70 C, 1.9 V, high passives | 9.27 mV/fC | 1.218 us | 0.178 % | 1.186 us to 1.237 us | 79.2 deg (buffer) | 156 mV (opamp pair) | 257 uA |
+| slow with the poly coefficient | 9.15 mV/fC | 1.241 us | 0.165 % | not run | not run | not run | not run |
+| fast with the poly coefficient | 10.86 mV/fC | 0.758 us | 0.135 % | not run | not run | not run | not run |
 
-The bias start-up settled in 4.2 us to 4.8 us with 10.1 uA to 10.9 uA at every crossing. Over mismatch the gain stayed within 8.41 mV/fC to 10.87 mV/fC and the return within 0.90 %, the latter at ff with high passives. On the first cut the two cases with the poly coefficient read 1.376 us and 0.680 us, both outside the window, and now both lie inside it, with 8 ns and 3 ns to spare. The input branch current stays within 250 uA to 269 uA, where the first cut's moved from 193 uA to 338 uA over the locked corners.
+The bias start-up settled within 4.8 us with 10.1 uA to 10.9 uA at every crossing. Over mismatch the gain stayed within 9.12 mV/fC to 11.04 mV/fC and the return within 0.90 %, the latter at ff with high passives. With the poly coefficient the ENC reads 829 e at slow and 1231 e at fast, against the 1500 e limit. Before the noise step the two poly-coefficient cases read 1.242 us and 0.753 us, and the buffer tail kept only 30 mV at ss with low passives.
 
-The disc bench joined `make crossings` with the discriminator. Its run at the four crossings on the discriminator of attempt 2 below (`signoff sim benches/crossings.toml disc`, extracted core) gave no edge error anywhere, and the rows disc_single_edges, disc_rate_edges and disc_baseline were met at every crossing.
+The disc bench in the same run gave no edge error at any crossing, and the rows disc_single_edges, disc_rate_edges and disc_baseline were met at every crossing.
 
 | crossing | threshold | walk | pair resolving time | follower after six 60 fC at 50 kHz |
 |---|---|---|---|---|
-| ss, 0 C, 1.9 V, typical passives | 2.30 fC | 275 ns | 1.2 us | -0.82 mV |
-| ff, 70 C, 1.7 V, typical passives | 2.29 fC | 279 ns | 1.2 us | -2.08 mV |
-| ss, 0 C, 1.7 V, low passives | 2.24 fC | 215 ns | 1.0 us | -0.67 mV |
-| ff, 70 C, 1.9 V, high passives | 2.38 fC | 352 ns | 1.5 us | -2.37 mV |
+| ss, 0 C, 1.9 V, typical passives | 2.22 fC | 264 ns | 1.2 us | -0.81 mV |
+| ff, 70 C, 1.7 V, typical passives | 2.20 fC | 268 ns | 1.2 us | -2.07 mV |
+| ss, 0 C, 1.7 V, low passives | 2.17 fC | 208 ns | 1.0 us | -0.66 mV |
+| ff, 70 C, 1.9 V, high passives | 2.28 fC | 338 ns | 1.5 us | -2.36 mV |
 
 ## CI time
 
