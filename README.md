@@ -5,7 +5,7 @@ drumlin-charge is the readout channel of one pixel of a semiconductor-scintillat
 ```
  detector     +-------------+  v1  +-------------+  v2  +-------------+  v3  +-------------+  v4  +--------+
  50 pF, 10 pA | CSA         |----->| 5 copies of |----->| integrator 1|----->| integrator 2|----->| buffer |--> out
- --> in ----->| Cf1 || Mf1  |      | Cf1 || Mf1  |      | gain 2      |      | gain 3.95   |      | 10 pF  |
+ --> in ----->| Cf1 || Mf1  |      | Cf1 || Mf1  |      | gain 2      |      | gain 4.12   |      | 10 pF  |
      ^        +-------------+      | into the PZ |      +-------------+      +-------------+      +--------+
      |         vddp |  | vref      | stage R2||C2|            ^ vref             ^ vref
  test_inject        +--+---------->+-------------+------------+-----------------+
@@ -18,70 +18,80 @@ The N-fold technique follows *Low-Power Amplifier for Readout Interface of Semic
 
 ## Results
 
-Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit 61950a7, which ended SIGNOFF PASS. The run of commit 82bbd12, which differs only in the slice's file and in documents, gave the same figures. The source column says what was simulated. "Extracted core" means that the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. "Model" figures come from the Python model of the model bench, fitted at the same corner. The logic rows simulate the RTL in Icarus, and the flow rows time the routed logic at the flow's own slow and fast views. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
+Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit b36a321, which ended SIGNOFF PASS. The source column says what was simulated. "Extracted core" means that the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. "Model" figures come from the Python model of the model bench, fitted at the same corner. The logic rows simulate the RTL in Icarus, and the flow rows time the routed logic at the flow's own slow and fast views. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| ENC at 50 pF and 10 pA | at most 1500 e | 1220 e | 1106 e | 1411 e | extracted core | met |
-| peaking time | 0.75 us to 1.25 us | 0.984 us | 1.183 us | 0.810 us | extracted core | met |
-| charge gain | 8 to 12 mV/fC | 9.58 | 8.70 | 10.31 | extracted core | met |
-| INL, 1 fC to 60 fC | at most 1 % | 0.060 % | 0.115 % | 0.068 % | extracted core | met |
-| return 7 us after 60 fC | at most 1 % of peak | 0.122 % | 0.125 % | 0.155 % | extracted core | met |
-| test-mode gain against detector gain | at most 3 % | 0.058 % | | | extracted core | met |
-| idle power | at most 1.6 mW | 1.209 mW | | | extracted core | met |
-| 20 fC through the whole channel from a 10 us supply ramp | 160 mV to 240 mV | 192.0 mV | 174.3 mV | 206.6 mV | extracted core | met |
-| CSA loop phase margin, bare and 50 pF | at least 45 deg | 104.8, 98.7 deg | 103.3, 100.6 deg | 106.6, 97.7 deg | extracted core | met |
-| PZ stage, integrators, buffer phase margin | at least 45 deg | worst 71.5 deg | worst 77.2 deg | worst 67.5 deg | extracted core | met (buffer is the worst) |
+| ENC at 50 pF and 10 pA | at most 1500 e | 974 e | 848 e | 1180 e | extracted core | met |
+| peaking time | 0.75 us to 1.25 us | 0.985 us | 1.181 us | 0.815 us | extracted core | met |
+| charge gain | 8 to 12 mV/fC | 10.19 | 9.13 | 10.99 | extracted core | met |
+| INL, 1 fC to 60 fC | at most 1 % | 0.054 % | 0.192 % | 0.073 % | extracted core | met |
+| return 7 us after 60 fC | at most 1 % of peak | 0.118 % | 0.132 % | 0.153 % | extracted core | met |
+| test-mode gain against detector gain | at most 3 % | 0.301 % | | | extracted core | met |
+| idle power | at most 1.6 mW | 1.211 mW | | | extracted core | met |
+| 20 fC through the whole channel from a 10 us supply ramp | 160 mV to 240 mV | 204.3 mV | 183.2 mV | 220.2 mV | extracted core | met |
+| CSA loop phase margin, bare and 50 pF | at least 45 deg | 103.6, 97.9 deg | 102.4, 100.0 deg | 105.4, 97.1 deg | extracted core | met |
+| PZ stage, integrators, buffer phase margin | at least 45 deg | worst 73.7 deg | worst 79.3 deg | worst 69.5 deg | extracted core | met (buffer is the worst) |
 | bias settling, ramps of 1 us and 1 ms | at most 20 us | 5.26 us | 4.25 us | 4.83 us | schematic | met |
 | reference current | 5 uA to 20 uA | 10.46 uA | 10.80 uA | 10.22 uA | schematic | met |
-| gain, return and INL over 8 mismatch samples at tt | as above | 9.25 to 9.88 mV/fC, at most 0.73 %, at most 0.11 % | | | extracted core | met |
-| model ENC against the transistor ENC | at most 15 % | 0.62 % | 0.20 % | 1.93 % | model and extracted core | met |
+| gain, return and INL over 8 mismatch samples at tt | as above | 10.11 to 10.31 mV/fC, at most 0.74 %, at most 0.10 % | | | extracted core | met |
+| model ENC against the transistor ENC | at most 15 % | 2.28 % | 1.67 % | 3.33 % | model and extracted core | met |
 | events classified wrongly by the eight-channel array | 0 | 0 of 16 | 0 of 16 | 0 of 16 | extracted core, logic in Icarus | met |
 | pile-up logic against its reference model | 0 failures | 0 | | | RTL | met |
 | unknown outputs after reset | 0 | 0 | | | RTL | met |
 | worst setup slack, slow and fast views | at least 0 | 66.69 ns | | | routed logic | met |
 | worst hold slack, slow and fast views | at least 0 | 0.102 ns | | | routed logic | met |
 | routing violations | 0 | 0 | | | routed logic | met |
-| ENC stretch target | at most 900 e at tt | 1220 e | | | extracted core | missed (a stretch row gates nothing) |
-| amplitude change over five 60 fC charges 10 us apart (project row) | at most 2 % | 0.57 % | 1.11 % | 0.57 % | extracted core | met |
-| CSA headroom during those charges (project row) | at least 300 mV | 627 mV | 713 mV | 504 mV | extracted core | met |
-| CSA headroom at a steady 50 kHz of 60 fC (project row) | at least 300 mV | 655 mV | 741 mV | 532 mV | extracted core | met |
-| CSA overshoot for 1 fC on a bare input (project row) | at most 23 % | 0.33 % | 0.20 % | 0.51 % | extracted core | met |
+| ENC stretch target | at most 900 e at tt | 974 e | | | extracted core | missed by 8 % (a stretch row gates nothing) |
+| ENC at every corner (project row) | at most 1200 e | 974 e | 848 e | 1180 e | extracted core | met |
+| peaking time with the poly temperature coefficient (project row) | 0.75 us to 1.25 us | | 1.240 us | 0.758 us | extracted core | met |
+| ENC with the poly temperature coefficient (project row) | at most 1500 e | | 829 e | 1231 e | extracted core | met |
+| gain over 8 mismatch samples (project row) | 8.64 to 12 mV/fC | | 9.01 to 9.21 | 10.88 to 11.16 | extracted core | met |
+| return over 8 mismatch samples (project row) | at most 1 % | | at most 0.76 % | at most 0.69 % | extracted core | met |
+| amplitude change over five 60 fC charges 10 us apart (project row) | at most 2 % | 0.54 % | 1.75 % | 0.60 % | extracted core | met |
+| CSA headroom during those charges (project row) | at least 300 mV | 628 mV | 713 mV | 505 mV | extracted core | met |
+| CSA headroom at a steady 50 kHz of 60 fC (project row) | at least 300 mV | 656 mV | 741 mV | 532 mV | extracted core | met |
+| CSA overshoot for 1 fC on a bare input (project row) | at most 23 % | 0.31 % | 0.19 % | 0.49 % | extracted core | met |
 | gm of a CSA input unit on the bias (project row) | 107 uS to 131 uS | 118.9 uS | 124.6 uS | 116.0 uS | schematic | met |
-| charge left on the detector at the v1 peak, 10 fC and 60 fC (project row) | at most 3 % | 1.28 % | 1.70 % | 1.58 % | extracted core | met |
-| 20 fC after a 1 ms supply ramp (project row) | 160 mV to 240 mV | 192.4 mV | 174.5 mV | 207.4 mV | extracted core | met |
-| lock after a 1 ms supply ramp (project row) | at most 150 us | 85.0 us | 87.7 us | 84.3 us | extracted core | met |
-| model gain (project row) | 8 to 12 mV/fC | 9.58 | 8.70 | 10.31 | model | met |
+| charge left on the detector at the v1 peak, 10 fC and 60 fC (project row) | at most 3 % | 1.07 % | 2.02 % | 1.38 % | extracted core | met |
+| 20 fC after a 1 ms supply ramp (project row) | 160 mV to 240 mV | 204.7 mV | 183.4 mV | 220.9 mV | extracted core | met |
+| lock after a 1 ms supply ramp (project row) | at most 150 us | 85.1 us | 62.6 us | 84.3 us | extracted core | met |
+| model gain (project row) | 8 to 12 mV/fC | 10.20 | 9.10 | 10.99 | model | met |
 | isolated charges without exactly one hit and one peak (project row) | 0 | 0 | 0 | 0 | extracted core | met |
 | 60 fC charges at 50 kHz without exactly one hit (project row) | 0 | 0 | 0 | 0 | extracted core | met |
-| discriminator baseline against the resting level at 50 kHz of 60 fC (project row) | within 5 mV | -1.34 mV | -0.69 mV | -2.02 mV | extracted core | met |
+| discriminator baseline against the resting level at 50 kHz of 60 fC (project row) | within 5 mV | -1.33 mV | -0.68 mV | -2.02 mV | extracted core | met |
 
-The four planted faults of the channel (four N-fold copies in place of five, seen by the gain row and by the model's gain row, Mf1's well on vdd, and the pile-up window's counter one bit short) were each caught in the same run. The design notes give their figures.
+The five planted faults of the channel were each caught in the same run: four N-fold copies in place of five (gain 7.33 mV/fC at slow, and 7.30 mV/fC in the model's gain row), Mf1's well on vdd (return 13.0 % at slow), the opamp input pairs back at 20/0.5 um (ENC 1267 e at fast against the 1200 e row) and the pile-up window's counter one bit short (747 failures of the logic bench).
 
-The drawn core has a configuration of its own, `signoff run signoff/csa_core.toml`, which ended SIGNOFF PASS in the same clean-clone run. Its layout passes KLayout's DRC deck and Magic's full rules, matches its schematic in LVS, and gives 4.31 pF of wiring capacitance in the extraction. Its project row holds vref within 5 mV of the input level over eight mismatch samples at each corner, and read -4.28 mV to 2.82 mV at tt, -4.67 mV to 2.67 mV at slow and -3.36 mV to 3.42 mV at fast. The planted layout fault (the replica's gate strapped to the input bus) was caught by LVS.
+The stretch row's 900 e is missed. The folding source, its degeneration and the opamp pairs were cut to about a third of their noise power, and the input array now carries 44.7 % of the output noise power at tt (`make noise-breakdown`). The CSA load and folding source that remain are current sources at the edge of their headroom, and three attempts with their breakdowns are in the design notes.
 
-Figures that no row holds, with the extracted core. The testmode, margins and supply figures are from `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` on the netlists of commit b6a76cf. The later split of the channel into bias, tap and slice left its circuits as they were, and the testmode and margins benches read the same at tt after it. The discriminator and array figures are from the CI run named above.
+The drawn core has a configuration of its own, `signoff run signoff/csa_core.toml`, which ended SIGNOFF PASS in the same clean-clone run. Its layout passes KLayout's DRC deck and Magic's full rules, matches its schematic in LVS (83 devices), and gives 4.40 pF of wiring capacitance in the extraction. Its project row holds vref within 5 mV of the input level over eight mismatch samples at each corner, and read -3.18 mV to 3.29 mV at tt, -3.81 mV to 2.82 mV at slow and -1.82 mV to 4.03 mV at fast. The planted layout fault (the replica's gate strapped to the input bus) was caught by LVS.
+
+Figures that no row holds, with the extracted core. The testmode, margins and supply figures are from `signoff sim signoff/channel.toml testmode margins supply --corner tt,slow,fast --samples 0` on the netlists of commit b36a321, and the discriminator and array figures from the CI run named above.
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| bare-input test-mode gain (drawn 0.5 pF) against the detector path with 50 pF | +6.97 % | +20.90 % | -2.77 % | testmode |
-| the same against the test-mode gain with 50 pF attached | +6.95 % | +5.9 % | +10.5 % | testmode |
-| input branch current | 257.6 uA | 262.2 uA | 256.2 uA | margins |
-| thinnest saturation margin (buffer tail) | 90.6 mV | 29.7 mV | 194.8 mV | margins |
-| output charge per mV step on vddp | 53.2 fC | | | supply |
-| output charge per mV step on vdd | 0.03 fC | | | supply |
-| discriminator threshold at vth = 1.2 V | 2.31 fC | 2.23 fC | 2.37 fC | disc |
-| time walk, threshold to 60 fC | 279 ns | 330 ns | 229 ns | disc |
-| pulse-pair resolving time, 20 fC | 1.2 us | 1.5 us | 1.0 us | disc |
-| one array transient on one thread, in CI | 7 min 28 s | 7 min 13 s | 7 min 31 s | array |
+| bare-input test-mode gain (drawn 0.5 pF) against the detector path with 50 pF | +7.27 % | +42.3 % | -2.78 % | testmode |
+| test-mode gain with 50 pF attached against the detector path | 0.30 % | 29.1 % | 12.0 % | testmode |
+| input branch current | 258.0 uA | 260.6 uA | 257.6 uA | margins |
+| thinnest saturation margin of the opamps and buffer | 200 mV (buffer tail) | 97 mV (opamp tail) | 156 mV (opamp pair) | margins |
+| buffer tail saturation margin | 200 mV | 130 mV | 315 mV | margins |
+| output charge per mV step on vddp | 53.2 fC | 53.6 fC | 53.1 fC | supply |
+| output charge per mV step on vdd | 0.03 fC | 0.03 fC | 0.03 fC | supply |
+| discriminator threshold at vth = 1.2 V | 2.23 fC | 2.15 fC | 2.28 fC | disc |
+| time walk, threshold to 60 fC | 268 ns | 319 ns | 220 ns | disc |
+| pulse-pair resolving time, 20 fC | 1.2 us | 1.4 us | 1.0 us | disc |
+| one array transient on one thread, in CI | 7 min 35 s | 7 min 14 s | 7 min 43 s | array |
 
-Outside CI, `make array-mismatch` on commit 82bbd12 took 17 min 42 s with six jobs. The discriminator's threshold spread from 1.79 fC to 3.48 fC over eight samples at tt, inside that target's 1 fC to 3.5 fC. The array classified every event right in seven samples (their saved records scored against this commit's scenario), and in the eighth ngspice stopped at 9.7 us on a time step too small, so that sample counts as failed and the array row over mismatch is unmet there. The design notes keep the attempts.
+The test-mode row is judged at tt, where it reads 0.30 %. At slow the test-mode reading with the detector attached lies 29 % from the detector path (14 % on commit f4bfaf4). About 12 % is the MIM corner of the drawn 0.5 pF, and the rest comes from the bench's fast cal ramp, whose holes push the CSA output below the cascode's range at slow since x was raised. With cal ramped over 600 us it reads 13.9 % (design notes).
 
-The whole `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's rows. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,227 devices and made the pulse and noise benches six to eight times slower. At tt the merged netlist gives 1219.5 e of ENC against 1213.3 e from Magic's full netlist (`signoff sim noise --corner tt --samples 0`).
+Outside CI, `make array-mismatch` on commit 82bbd12 took 17 min 42 s with six jobs. The discriminator's threshold spread from 1.79 fC to 3.48 fC over eight samples at tt, inside that target's 1 fC to 3.5 fC. The array classified every event right in seven samples (their saved records scored against that commit's scenario), and in the eighth ngspice stopped at 9.7 us on a time step too small, so that sample counts as failed and the array row over mismatch is unmet there. It was not run again on the channel of the noise step. The design notes keep the attempts.
 
-Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges and with the poly temperature coefficient, and doc/design_notes.md keeps its table.
+The whole `.ci/run` of commit b36a321 took 10 min 56 s on this machine's 8 cores with an empty HOME, 555 s of it for the channel's rows and 57 s for its five faults. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,232 devices. On commit f4bfaf4's core the merged netlist gave 1219.5 e of ENC at tt against 1213.3 e from Magic's full netlist, which was not compared again on the new core.
 
-Every part of the specification is built, and signoff/pending is empty. doc/design_notes.md keeps the design failures, the attempts on the peaking time and the array's run times, and doc/design_review.rst the review table.
+Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges and the poly-coefficient bench, and doc/design_notes.md keeps its table.
+
+Every part of the specification is built, and signoff/pending is empty. doc/design_notes.md keeps the design failures, the attempts on the peaking time and on the noise, and the array's run times, and doc/design_review.rst the review table.
 
 ## Using it
 
@@ -92,7 +102,8 @@ Every part of the specification is built, and signoff/pending is empty. doc/desi
 | `make extracted` | extracts the drawn core and merges its parallel fingers into build/extracted/csa_core_merged.spice |
 | `make test` | runs the project's own tests, builds and extracts the core, then runs `signoff run` whole on each configuration in signoff/ |
 | `make nodeset` | rewrites the operating-point guesses in benches/ after a circuit change |
-| `make crossings` | runs the shortest benches at the crossings of the corner ranges (benches/crossings.toml) and the poly-coefficient case, outside CI (`JOBS=N` for parallel runs) |
+| `make crossings` | runs the shortest benches at the crossings of the corner ranges (benches/crossings.toml) and the poly-coefficient bench at slow and fast, outside CI (`JOBS=N` for parallel runs) |
+| `make noise-breakdown` | runs the per-source noise breakdown at tt, slow and fast into build/noise_breakdown/, outside CI |
 | `make cosim` | builds the pile-up logic for the array bench's d_cosim instance into build/cosim/ |
 | `make logic` | runs the logic's self-checking bench and reset test in Icarus |
 | `make flow` | runs the logic through the kit's OpenROAD flow in build/flow/ |
@@ -109,8 +120,8 @@ Both `make` and `make test` install what they need from Debian's packages (pytho
 | rtl/ | the pile-up logic and its wrapper for d_cosim |
 | model/ | the ENC model and its trade plot |
 | flow/ | the OpenROAD flow configuration, its constraints and the corner report |
-| benches/ | ngspice decks named after their benches, the stability, model, logic and flow commands, the measurement scripts, the array scenario, the logic testbenches, the operating-point guesses with their generator, the crossings and array-mismatch configurations and the poly-coefficient script |
+| benches/ | ngspice decks named after their benches, the stability, model, poly-coefficient, logic and flow commands, the measurement scripts and the noise-breakdown script, the array scenario, the logic testbenches, the operating-point guesses with their generator, the crossings and array-mismatch configurations |
 | layout/ | the klayout.db script of the CSA core, its plot script, the finger merge and the extraction configuration |
 | signoff/ | the channel's configuration and the drawn core's, their copies of the locked limits, and the pending list |
-| tests/ | unit tests of the measurement scripts, the model, the logic and flow commands, the guess writer, the poly-coefficient copy and the finger merge, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | unit tests of the measurement scripts, the model, the logic and flow commands, the guess writer, the poly-coefficient bench, the noise breakdown and the finger merge, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet with its plots and their generator, the plot of the drawn core, design notes and the design review table |

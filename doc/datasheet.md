@@ -18,7 +18,7 @@ The channel's figures come from simulations with the CSA core as its extracted l
 
 ## Operation
 
-Collected electrons step the CSA output up by about 1 mV/fC. The output rests at vref, which sits at the CSA input level (0.85 V at slow, 1.04 V at tt, 1.26 V at fast, from the channel's operating points in benches/nodeset.inc), and swings down by the signal. A 60 fC charge takes the output down by about 580 mV at tt (linearity bench). The channel is DC coupled, so the output returns to its resting level after each pulse. Its average over time falls by about 13 mV per nA of signal current (-40.4 mV at tt for 60 fC at 50 kHz, steady bench), but the resting level between pulses does not move.
+Collected electrons step the CSA output up by about 1 mV/fC. The output rests at vref, which sits at the CSA input level (0.85 V at slow, 1.04 V at tt, 1.26 V at fast, from the channel's operating points in benches/nodeset.inc), and swings down by the signal. A 60 fC charge takes the output down by about 610 mV at tt (linearity bench). The channel is DC coupled, so the output returns to its resting level after each pulse. Its average over time falls by about 13 mV per nA of signal current (-40.4 mV at tt for 60 fC at 50 kHz, steady bench), but the resting level between pulses does not move.
 
 Every amplifier is biased from one reference whose current goes as mu Cox UT^2 and follows no poly resistor, so the CSA rise and the opamp poles do not spread with the resistor corner. The reference delivers 10.2 uA to 10.8 uA over the corners (startup bench).
 
@@ -26,75 +26,105 @@ While the supply rises, a power-on bypass shorts the CSA's bias filters and its 
 
 | supply ramp | slow | tt | fast |
 |---|---|---|---|
-| 10 us, charge at 300 us (`--at tramp=10u --at tcharge=300u`) | 61.8 us | 60.5 us | 61.4 us |
-| 1 ms (project row lock_slow_ramp) | 87.7 us | 85.0 us | 84.3 us |
+| 10 us, charge at 300 us (`--at tramp=10u --at tcharge=300u`) | 37.4 us | 60.6 us | 61.5 us |
+| 1 ms (project row lock_slow_ramp) | 62.6 us | 85.1 us | 84.3 us |
 
-The times are counted from the supply reaching 95 % of its final value.
+The times are counted from the supply reaching 95 % of its final value. At slow the output now settles sooner than on the channel before the noise step (61.8 us after a 10 us ramp and 87.7 us after 1 ms). The cause was not looked into.
 
-For production test, test is raised while cal sits at vss, cal is then ramped slowly to its idle level, and a falling step on cal puts 0.5 pF times the step on the input. With the detector attached, the test-mode gain agrees with the detector gain within 0.058 % at tt. A wafer tester has no detector on the pin, and on a bare input the CSA rises faster, so the pulse loses less to ballistic deficit. The bare-input test-mode gain, with the charge taken as the drawn 0.5 pF times the step, reads as follows against the detector-path gain with 50 pF (testmode bench). At slow and fast most of the difference is the MIM corner of the injection capacitor, which the second line takes out by comparing with the test-mode gain of the channel with 50 pF attached (derived from the bench's bare_vs_det_pct and err_det_pct).
+For production test, test is raised while cal sits at vss, cal is then ramped slowly to its idle level, and a falling step on cal puts 0.5 pF times the step on the input. With the detector attached, the test-mode gain agrees with the detector gain within 0.30 % at tt. A wafer tester has no detector on the pin, and on a bare input the CSA rises faster, so the pulse loses less to ballistic deficit. The bare-input test-mode gain, with the charge taken as the drawn 0.5 pF times the step, reads as follows against the detector-path gain with 50 pF (testmode bench). At slow and fast most of the difference is the MIM corner of the injection capacitor, which the second line takes out by comparing with the test-mode gain of the channel with 50 pF attached (derived from the bench's bare_vs_det_pct and err_det_pct).
 
 | bare-input test-mode gain | slow | tt | fast |
 |---|---|---|---|
-| against the detector path with 50 pF | +20.9 % | +6.97 % | -2.77 % |
-| against the test-mode gain with 50 pF attached | +5.9 % | +6.95 % | +10.5 % |
+| against the detector path with 50 pF | +42.3 % | +7.27 % | -2.78 % |
+| against the test-mode gain with 50 pF attached | +10.2 % | +6.95 % | +10.5 % |
+
+With the detector attached, the test-mode gain lies 29.1 % from the detector path at slow and 12.0 % at fast, with the bench's cal ramp of 10 us. The MIM corner of the drawn 0.5 pF explains about 12 % at each end. The rest at slow comes from the ramp itself. Its 150 fC of holes take the CSA output about 150 mV below its rest, further than the cascode allows at slow, and the CSA has not recovered when the test charge arrives. With cal ramped over 600 us the slow figure reads 13.9 % (design notes), so a tester at the slow corner must ramp cal over at least 600 us.
 
 ## Characteristics
 
 | parameter | slow | tt | fast | unit | source |
 |---|---|---|---|---|---|
-| charge gain | 8.70 | 9.58 | 10.31 | mV/fC | extracted core, CI run |
-| peaking time | 1.183 | 0.984 | 0.810 | us | extracted core, CI run |
-| ENC at 50 pF and 10 pA | 1106 | 1220 | 1411 | e rms | extracted core, CI run |
-| INL, 1 fC to 60 fC | 0.115 | 0.060 | 0.068 | % | extracted core, CI run |
-| output 7 us after 60 fC, share of the peak | 0.125 | 0.122 | 0.155 | % | extracted core, CI run |
-| charge left on the detector at the CSA output peak, 10 fC and 60 fC | 1.70 | 1.28 | 1.58 | % | extracted core, CI run |
-| amplitude change over five 60 fC charges 10 us apart | 1.11 | 0.57 | 0.57 | % | extracted core, CI run |
-| CSA headroom at a steady 50 kHz of 60 fC | 741 | 655 | 532 | mV | extracted core, CI run |
-| idle power | | 1.209 | | mW | extracted core, CI run |
-| output charge per mV step on vddp | | 53.2 | | fC | extracted core, supply bench |
-| output charge per mV step on vdd | | 0.03 | | fC | extracted core, supply bench |
-| ENC | 1104 | 1227 | 1439 | e rms | model, CI run |
-| charge gain | 8.70 | 9.58 | 10.31 | mV/fC | model, CI run |
+| charge gain | 9.13 | 10.19 | 10.99 | mV/fC | extracted core, CI run |
+| peaking time | 1.181 | 0.985 | 0.815 | us | extracted core, CI run |
+| ENC at 50 pF and 10 pA | 848 | 974 | 1180 | e rms | extracted core, CI run |
+| INL, 1 fC to 60 fC | 0.192 | 0.054 | 0.073 | % | extracted core, CI run |
+| output 7 us after 60 fC, share of the peak | 0.132 | 0.118 | 0.153 | % | extracted core, CI run |
+| charge left on the detector at the CSA output peak, 10 fC and 60 fC | 2.02 | 1.07 | 1.38 | % | extracted core, CI run |
+| amplitude change over five 60 fC charges 10 us apart | 1.75 | 0.54 | 0.60 | % | extracted core, CI run |
+| CSA headroom at a steady 50 kHz of 60 fC | 741 | 656 | 532 | mV | extracted core, CI run |
+| idle power | | 1.211 | | mW | extracted core, CI run |
+| output charge per mV step on vddp | 53.6 | 53.2 | 53.1 | fC | extracted core, supply bench |
+| output charge per mV step on vdd | 0.03 | 0.03 | 0.03 | fC | extracted core, supply bench |
+| ENC | 862 | 996 | 1219 | e rms | model, CI run |
+| charge gain | 9.10 | 10.20 | 10.99 | mV/fC | model, CI run |
 
-Slow is ss at 1.7 V and 0 C with high resistors and capacitors, and fast is ff at 1.9 V and 70 C with low ones. ENC is the rms of the output noise from .noise, integrated from 10 Hz to 100 MHz, over the charge gain. Below 10 kHz lies 8.2 % of that noise power at tt (noise bench), flicker noise that reaches the DC-coupled output.
+Slow is ss at 1.7 V and 0 C with high resistors and capacitors, and fast is ff at 1.9 V and 70 C with low ones. ENC is the rms of the output noise from .noise, integrated from 10 Hz to 100 MHz, over the charge gain. Below 10 kHz lies 2.5 % of that noise power at tt (noise bench of the CI run), flicker noise that reaches the DC-coupled output.
 
 The peaking time grows with the detector capacitance, because the CSA's rise is Ct over its gm. At tt (`signoff sim pulse --at cdet=...`):
 
 | detector capacitance | 10 pF | 25 pF | 50 pF | 75 pF | 100 pF |
 |---|---|---|---|---|---|
-| peaking time | 0.892 us | 0.928 us | 0.984 us | 1.034 us | 1.079 us |
-| charge gain | 10.13 mV/fC | 9.94 mV/fC | 9.58 mV/fC | 9.20 mV/fC | 8.83 mV/fC |
+| peaking time | 0.893 us | 0.929 us | 0.985 us | 1.035 us | 1.080 us |
+| charge gain | 10.77 mV/fC | 10.58 mV/fC | 10.20 mV/fC | 9.79 mV/fC | 9.40 mV/fC |
 
-ngspice drops the poly temperature coefficient of res_xhigh_po. With it applied by hand (about -0.25 %/K, benches/poly_tc.py), the peaking time reads 1.242 us at slow and 0.753 us at fast.
+ngspice drops the poly temperature coefficient of res_xhigh_po. The poly_tc bench applies it as a length factor of 1 - 0.0025 (T - 27 C) to every res_xhigh_po of the channel, the extracted core included, and its project rows read a peaking time of 1.240 us at slow and 0.758 us at fast and an ENC of 829 e and 1231 e (CI run).
 
-The input device is referred to vddp while the detector returns to vss, so vddp noise reaches the input as 50 pF times the noise. Each microvolt rms of vddp noise in the shaper's band adds about 330 e rms, so vddp must stay under about 1.2 uV rms to add less than a tenth of the ENC's power at tt.
+The input device is referred to vddp while the detector returns to vss, so vddp noise reaches the input as 50 pF times the noise. Each microvolt rms of vddp noise in the shaper's band adds about 330 e rms, so vddp must stay under about 0.9 uV rms to add less than a tenth of the ENC's power at tt.
 
 ## Noise
 
-ENC rises with the detector capacitance, by 10.4 e per pF at tt (noise bench, `--at cdet=...`, extracted core). The rise is the series noise, which the total input capacitance turns into charge.
+ENC rises with the detector capacitance, by 9.4 e per pF at tt (noise bench, `--at cdet=...`, extracted core, `make plots` on commit b36a321). The rise is the series noise, which the total input capacitance turns into charge.
 
 | detector capacitance | 0 pF | 10 pF | 25 pF | 50 pF | 75 pF | 100 pF |
 |---|---|---|---|---|---|---|
-| ENC at tt | 750 e | 824 e | 960 e | 1220 e | 1498 e | 1782 e |
+| ENC at tt | 531 e | 605 e | 736 e | 974 e | 1219 e | 1464 e |
 
 ![ENC against detector capacitance](enc_detector.png)
 
-The model splits the ENC into its terms. Each term is a noise density at the CSA input times a weighting integral of the chain's own transfer, which the model takes from the measured AC response and not from an ideal CR-RC2. The series terms are those of the whole CSA (input array, folding source and load), with the later stages referred to the CSA input. The figures below are the model bench's (`signoff sim model`, extracted core).
+The noise_breakdown bench splits the output noise power by source (`make noise-breakdown`, extracted core). Each share is of the output noise power, counted once a source, and the shares add to 100 %. The input array is the largest source at every corner. The CSA load and the folding source with its degeneration follow, as current sources that sit at the edge of their headroom.
+
+| source | slow | tt | fast |
+|---|---|---|---|
+| input array | 40.9 % | 44.7 % | 48.8 % |
+| CSA load | 13.8 % | 13.9 % | 12.0 % |
+| folding-source degeneration, 1.15 kohm | 9.1 % | 10.5 % | 11.1 % |
+| folding source | 4.5 % | 6.3 % | 8.5 % |
+| PZ-stage opamp pair | 7.3 % | 5.8 % | 4.8 % |
+| R2 | 5.5 % | 4.1 % | 3.1 % |
+| integrator 1 opamp pair | 3.3 % | 2.4 % | 1.9 % |
+| PZ-stage opamp load | 2.5 % | 2.0 % | 1.6 % |
+| cascode | 2.1 % | 1.8 % | 1.6 % |
+| integrator 1 resistors | 2.7 % | 2.0 % | 1.5 % |
+| bias cell and bias filters | 1.2 % | 1.3 % | 1.0 % |
+| the rest | 7.1 % | 5.2 % | 4.1 % |
+| ENC | 848 e | 974 e | 1180 e |
+
+The model splits the ENC into its terms. Each term is a noise density at the CSA input times a weighting integral of the chain's own transfer, which the model takes from the measured AC response and not from an ideal CR-RC2. The series terms are those of the whole CSA (input array, folding source and load), with the later stages referred to the CSA input. The figures below are the model bench's in the CI run (extracted core).
 
 | term | slow | tt | fast | unit |
 |---|---|---|---|---|
-| white series | 778 | 931 | 1172 | e rms |
-| flicker, series and parallel | 634 | 670 | 715 | e rms |
-| parallel white (dark current, Mf1 and its copies) | 460 | 437 | 429 | e rms |
-| model ENC | 1104 | 1227 | 1439 | e rms |
-| transistor ENC, same bench | 1106 | 1220 | 1411 | e rms |
-| model against transistors | 0.20 | 0.62 | 1.93 | % |
+| white series | 735 | 884 | 1124 | e rms |
+| flicker, series and parallel | 335 | 351 | 364 | e rms |
+| parallel white (dark current, Mf1 and its copies) | 301 | 295 | 299 | e rms |
+| model ENC | 862 | 996 | 1219 | e rms |
+| transistor ENC, same run | 848 | 974 | 1180 | e rms |
+| model against transistors | 1.67 | 2.28 | 3.33 | % |
 | slope factor n from the input unit's simulated gm/Id | 2.32 | 2.15 | 1.90 | |
-| total input capacitance Ct | | 76.9 | | pF |
+| total input capacitance Ct | 77.2 | 77.0 | 77.2 | pF |
 
-The input device was sized by the weak-inversion optimization at a fixed shaping time (*Low-Power Amplifier for Readout Interface of Semiconductor Scintillator*, Section II.B). At a fixed drain current in weak inversion, gm no longer grows with the gate, so the white series term rises with the gate capacitance down to the point where the device leaves weak inversion, while the flicker term is smallest where the gate capacitance matches the rest of the input capacitance. The plot below is the model's trade at tt, with the other terms held as fitted. At the design current the model puts the lowest ENC near 1,000 um2 of gate, about 12 % below the design point at 5,880 um2. In that region the input unit is denser than the design, and its measured gm/Id of 18 /V already lies near moderate inversion, so the weak-inversion gm that the model uses there is optimistic and the left side of the curve is a lower bound. Against the input branch current, ENC falls slowly above the design's 258 uA, because the white series term falls as the square root of the current while the flicker and parallel terms stay.
+The input device was sized by the weak-inversion optimization at a fixed shaping time (*Low-Power Amplifier for Readout Interface of Semiconductor Scintillator*, Section II.B). At a fixed drain current in weak inversion, gm no longer grows with the gate, so the white series term rises with the gate capacitance down to the point where the device leaves weak inversion, while the flicker term is smallest where the gate capacitance matches the rest of the input capacitance. The plot below is the model's trade at tt, with the other terms held as fitted. At the design current the model puts the lowest ENC near 1,000 um2 of gate, about 13 % below the design point at 5,880 um2. In that region the input unit is denser than the design, and its measured gm/Id of 18 /V already lies in moderate inversion, so the weak-inversion gm that the model uses there is optimistic and the left side of the curve is a lower bound. Against the input branch current, ENC falls slowly above the design's 258 uA, because the white series term falls as the square root of the current while the flicker and parallel terms stay.
 
 ![ENC trade](enc_trade.png)
+
+ENC against power, at tt on the extracted core unless marked, shows what the noise step bought and what the next steps would cost. The channel before the noise step is commit f4bfaf4 (its CI run). The trials are from the design notes.
+
+| design | idle power | ENC at tt | ENC at fast | ENC squared times power |
+|---|---|---|---|---|
+| before the noise step | 1.209 mW | 1220 e | 1411 e | 1.80 e6 e2 mW |
+| this channel | 1.211 mW | 974 e | 1180 e | 1.15 e6 e2 mW |
+| trial: all opamp tails at 20 uA, schematic core, on attempt 1 | 1.36 mW | 991 e | 1210 e | 1.34 e6 e2 mW |
+
+The noise step cut the ENC by 20 % at the same power. Opamp current buys little more, because the opamp pairs now carry about 9 % of the noise power, and the CSA's own current sources are limited by headroom rather than by current.
 
 ## Curves
 
@@ -130,13 +160,13 @@ The baseline is the output's resting level between pulses, not its average. A fo
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
-| threshold at vth = 1.2 V | 2.23 | 2.31 | 2.37 | fC |
-| time walk, threshold to 60 fC | 330 | 279 | 229 | ns |
-| pulse-pair resolving time, 20 fC | 1.5 | 1.2 | 1.0 | us |
+| threshold at vth = 1.2 V | 2.15 | 2.23 | 2.28 | fC |
+| time walk, threshold to 60 fC | 319 | 268 | 220 | ns |
+| pulse-pair resolving time, 20 fC | 1.4 | 1.2 | 1.0 | us |
 | follower against the resting level, idle | -0.35 | -0.66 | -0.99 | mV |
-| follower against the resting level, after six 60 fC charges at 50 kHz | -0.69 | -1.34 | -2.02 | mV |
+| follower against the resting level, after six 60 fC charges at 50 kHz | -0.68 | -1.33 | -2.02 | mV |
 
-The figures are from the disc bench (`signoff sim disc`, extracted core), whose first channel takes charges from near threshold to 60 fC and pairs of 20 fC 0.6 us to 2 us apart, and whose second channel runs 60 fC at 50 kHz. The pair resolving time is the smallest spacing from which every wider pair gave a second hit or a second peak. The threshold follows vth: 1.64 fC at 0.9 V, 2.31 fC at 1.2 V and 2.79 fC at 1.5 V at tt (`--at vth_design=...`). At the four crossings of the corner ranges (`make crossings`) the threshold stays within 2.24 fC to 2.38 fC and the resolving time within 1.0 us to 1.5 us. Over eight mismatch samples at tt the threshold spread from 1.79 fC to 3.48 fC (`make array-mismatch`), and every sample still gave a hit for the bench's 4 fC charge.
+The figures are from the disc bench of the CI run (extracted core), whose first channel takes charges from near threshold to 60 fC and pairs of 20 fC 0.6 us to 2 us apart, and whose second channel runs 60 fC at 50 kHz. The pair resolving time is the smallest spacing from which every wider pair gave a second hit or a second peak. The threshold follows vth: 1.64 fC at 0.9 V, 2.31 fC at 1.2 V and 2.79 fC at 1.5 V at tt (`--at vth_design=...`, on the channel before the noise step, whose gain was 6 % lower). At the four crossings of the corner ranges (`make crossings`) the threshold stays within 2.17 fC to 2.28 fC and the resolving time within 1.0 us to 1.5 us. Over eight mismatch samples at tt the threshold spread from 1.79 fC to 3.48 fC (`make array-mismatch` on the channel before the noise step, not run again), and every sample still gave a hit for the bench's 4 fC charge.
 
 A charge near threshold that closely follows a large one on the same channel can be missed. In a trial of the array bench at slow with the first discriminator of the design notes, 4 fC arriving 5 us after 60 fC gave no hit, and the 60 fC event was accepted. At tt and fast both charges were seen and flagged. The follower's recovery from the large pulse is the likely cause, and it was not probed. With 10 us between them, 4 fC after 60 fC was seen at every corner (array bench of the CI run). The 5 us case was not run on the final discriminator.
 
@@ -159,6 +189,6 @@ In the array bench the logic runs in Icarus through ngspice's d_cosim, with the 
 
 ## Layout of the CSA core
 
-The core is drawn by layout/csa_core.py in 216 um by 134 um. The 40 input units and the vref replica sit in one common-centroid grid of 5 by 9, the replica at the centre, with four inner dummies and a ring of 32 dummies drawn as single fingers. The folding source with its replica finger, the two degeneration resistors and the cascode pair sit below the array.
+The core is drawn by layout/csa_core.py in 216 um by 152 um. The 40 input units and the vref replica sit in one common-centroid grid of 5 by 9, the replica at the centre, with four inner dummies and a ring of 32 dummies drawn as single fingers. The cascode pair, the folding source (two halves of 16 fingers of 16/4 um with its replica finger between them) and the two degeneration resistors sit below the array.
 
 ![CSA core](csa_core.png)

@@ -143,13 +143,14 @@ The array shares one reference among eight channels, so the channel was split in
 
 | fault | slip | row it fails | figure over the three corners |
 |---|---|---|---|
-| four_nfold_copies | four copies of Cf1 and Mf1 in the N-fold stage in place of five | gain | 6.98 mV/fC to 8.35 mV/fC, below 8 at slow and tt |
-| four_nfold_copies_model | the same patch, seen through the model | model_gain | 6.98 mV/fC to 8.35 mV/fC, below 8 at slow and tt |
-| feedback_well_on_vdd | the well of Mf1 on vdd in place of its source | return | 7.38 % to 13.1 % of peak 7 us after 60 fC |
+| four_nfold_copies | four copies of Cf1 and Mf1 in the N-fold stage in place of five | gain | 7.33 mV/fC to 8.91 mV/fC, below 8 at slow |
+| four_nfold_copies_model | the same patch, seen through the model | model_gain | 7.30 mV/fC to 8.90 mV/fC, below 8 at slow |
+| feedback_well_on_vdd | the well of Mf1 on vdd in place of its source | return | 7.26 % to 13.0 % of peak 7 us after 60 fC |
 | window_counter_short | the pile-up window's age counter one bit short | logic_bench | 747 failures |
+| opamp_pair_small | the opamp input pairs drawn at their first size, 20/0.5 um | enc_corners | 1001 e to 1267 e, above 1200 e at fast |
 | replica_gate_on_input (layout) | the replica's gate strap joined to the input bus | LVS of the core | mismatch |
 
-The figures are from the fault runs of the clean-clone CI run named in the README, each of which failed its row.
+The figures are from the fault runs of the clean-clone CI run of commit b36a321, each of which failed its row. With the higher gain of the noise step, four N-fold copies no longer take tt below 8 mV/fC, but slow still fails.
 
 ### Array bench counted two clock edges a cycle
 
@@ -291,13 +292,13 @@ Two trials on that commit (noise and noise_breakdown at tt, extracted core) chan
 - The cascode went from 60/0.5 um to 120/1 um against its flicker.
 - The opamp pairs went from 20/0.5 um to 60/1.5 um, nine times the area at the same W/L.
 
-With the schematic core (`signoff sim --schematic`), this gave 986 e at tt and 1198 e at fast, against 1194 e and 1411 e on the schematic core before. The input array rose to 39.6 % of the power, the folding source with its degeneration fell to 18.9 %, and the opamp pairs to 7.5 % together. The CSA load (12.5 %) became the second source. An extra trial of the opamp pairs at 120/3 um read 1015 e at tt. Their added gate capacitance raised the PZ stage's noise gain, so 60/1.5 um was kept.
+With the schematic core (`signoff sim --schematic`), this gave 986 e at tt and 1198 e at fast, against 1194 e and 1411 e on the schematic core before. The input array rose to 39.5 % of the power, the folding source with its degeneration fell to 18.9 %, and the three opamp pairs to 8.3 % together. The CSA load (12.4 %) became the second source. An extra trial of the opamp pairs at 120/3 um read 1015 e at tt. Their added gate capacitance raised the PZ stage's noise gain, so 60/1.5 um was kept.
 
 At slow the degeneration's drop grows to 0.45 V, because the resistor is high there. The stepped-degeneration run below shows why 1.15 kohm was taken.
 
 ### Attempt 2: degenerated CSA load
 
-The load Xload and its bias diodes Xpb0, Xpb1 and Xpc0 were each degenerated for a drop of 0.12 V (1.58 kohm under the load), with the replica load's share scaled. On top of attempt 1 this read 972 e at tt and 1173 e at fast (schematic core), with the load's share down from 12.5 % to 3.0 %. The rate bench at fast then read 5.9 % of droop against the 2 % of the rate_droop row, because the load cascode kept only 72 mV of margin at fast (core_margins bench). The load sits between vdd and a CSA output that rests at 1.26 V at fast, so the load and its cascode share only 0.64 V there. The attempt was dropped. A load of 64/2 um in place of 32/1 um, against its flicker, read 1000 e at tt and 1219 e at fast (extracted core), worse at fast for the same reason, and was dropped too.
+The load Xload and its bias diodes Xpb0, Xpb1 and Xpc0 were each degenerated for a drop of 0.12 V (1.58 kohm under the load), with the replica load's share scaled. On top of attempt 1 this read 972 e at tt and 1173 e at fast (schematic core), with the load's share down from 12.4 % to 6.2 % (3.0 % in the device and 3.2 % in its resistors). The rate bench at fast then read 5.9 % of droop against the 2 % of the rate_droop row, because the load cascode kept only 72 mV of margin at fast (core_margins bench). The load sits between vdd and a CSA output that rests at 1.26 V at fast, so the load and its cascode share only 0.64 V there. The attempt was dropped. A load of 64/2 um in place of 32/1 um, against its flicker, read 1000 e at tt and 1219 e at fast (extracted core), worse at fast for the same reason, and was dropped too.
 
 ### Attempt 3: folding-source gate filter, integrator 1 and folding-source area
 
@@ -315,6 +316,23 @@ The design of attempt 3 is kept. Trials on the way that were not kept:
 | PZ opamp at 20 uA from its own tap, with integrator 1 halved | 984 e | 1192 e | peaking time at fast 0.798 us, below the 0.810 us that had to be kept, and less flat delay against the spread |
 | input branch at 268 uA (reference resistor 8 % up), on attempt 1 | 973 e | 1179 e | beyond the specification's 250 uA by 7 % |
 | input branch at 263 uA, on the extracted core with the filter | 1037 e | 1224 e | worse, not looked into |
+
+### Breakdown after each attempt
+
+The shares at tt on the schematic core (`signoff sim --schematic noise_breakdown --corner tt`), so that the four columns compare the same way. The extracted core reads about 2 % higher in ENC.
+
+| group | commit f4bfaf4 | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| input array | 28.0 % | 39.5 % | 42.8 % | 44.1 % |
+| folding source and degeneration | 23.1 % | 18.9 % | 20.5 % | 17.2 % |
+| CSA load, with its resistors in attempt 2 | 8.9 % | 12.4 % | 6.2 % | 13.8 % |
+| cascode | 2.7 % | 1.3 % | 1.4 % | 1.5 % |
+| opamp pairs | 23.0 % | 8.3 % | 9.0 % | 9.3 % |
+| opamp loads | 2.3 % | 3.1 % | 3.3 % | 3.4 % |
+| R2 and the shaping resistors | 6.0 % | 8.2 % | 8.9 % | 7.1 % |
+| bias cell, filters and mirrors | 4.4 % | 5.9 % | 5.6 % | 1.3 % |
+| the rest | 1.7 % | 2.3 % | 2.4 % | 2.5 % |
+| ENC at tt | 1194 e | 986 e | 972 e | 955 e |
 
 ### Stepped degeneration
 
@@ -358,6 +376,10 @@ To reach 900 e at tt the power must fall to 86 % of today's, so 14 of the 55 poi
 - A low-Vth pair in the buffer (pfet_01v8_lvt) gave the tail 340 mV of margin at slow, but it is not among the devices that the specification allows. The buffer pair is now a pfet_01v8 of 480/0.15 um deep in weak inversion, with 2.6 pF of compensation in place of 2 pF, which gives the tail 132 mV at slow (margins bench). With 2 pF the buffer's phase margin fell to 63.2 degrees at fast.
 - The wider shaping resistors at unchanged values left the lowest of eight gain samples at slow at 8.640 mV/fC. Rin4 was lowered by 4.4 % to re-centre the gain, and C4 trimmed to 0.959 pF to take back the 7 ns that the buffer's larger compensation added at slow.
 
+### Test mode at slow
+
+The test-mode row is judged at tt, where it reads 0.30 % (0.058 % before the noise step). At slow the testmode bench now puts the test-mode gain with the detector attached 29.1 % from the detector path, and the bare input 42.3 % above it (14 % and 20.9 % before). Runs of the bench at slow on the steps of attempt 1 (schematic core) showed that raising x alone took the first figure from 13.9 % to 22.8 %, and the whole core change to 28.2 %, while the opamp pairs alone left it at 14.0 %. The cal ramp of the bench puts 150 fC of holes on the input in 10 us, far faster than Mf1's 0.5 nA clears them, so the CSA output falls about 150 mV below its rest. At slow that output rests only about 180 mV above x, so the cascode leaves saturation and the CSA has not recovered when the test charge arrives. A copy of the bench with the cal ramp stretched to 600 us and the charges moved along with it read 13.9 % at slow and 0.15 % at tt (scratch run, not committed), which is the MIM corner of the drawn 0.5 pF (about 12 %) and the ballistic deficit as before. The bench keeps its 10 us ramp, and the datasheet asks a tester at the slow corner to ramp cal over at least 600 us.
+
 ### Gain over mismatch
 
 Over eight mismatch samples at slow the gain of commit f4bfaf4 spread from 8.37 mV/fC to 9.12 mV/fC. By hand, with equal time constants, the gain moves as -dRin3 - dRin4 + (2/3)(dR3 + dR4 + dR2), and the kit's mismatch of 4.64 %/sqrt(w l) on 0.69 um strips gives 1.44 % of gain sigma. Runs of sample 1 with parts of the mismatch removed confirmed it: without resistor mismatch the gain read 8.710 mV/fC against 8.368 mV/fC, without the four shaper resistors' alone 8.686 mV/fC, and without the MIM mismatch 8.369 mV/fC, so the copies' and C2's ratios do not matter. In sample 8 the opamp offsets also lifted the buffer input until the old buffer tail left saturation. The shaping resistors and R2 are now 2.85 um strips at the same values, and the gain over eight samples at slow spread from 9.04 mV/fC to 9.21 mV/fC on those blocks (`signoff sim pulse --corner slow --samples 8`). The return over mismatch comes from the mismatch between Mf1 and its five copies. With those six devices matched, sample 1 read 0.037 % in place of 0.736 %.
@@ -390,4 +412,4 @@ The disc bench in the same run gave no edge error at any crossing, and the rows 
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's 39 rows and 38 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit 82bbd12 took 10 min 23 s. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
+The clean-clone `.ci/run` of commit b36a321, after the noise step, took 10 min 56 s on this machine's 8 cores with an empty HOME, 555 s of it for the channel's 44 rows and 57 s for its five faults. The new poly_tc bench adds two pulse and two noise runs, about 11 s of CPU a corner, and the gain and return rows over mismatch add 16 pulse runs. The array transients took 7 min 35 s, 7 min 14 s and 7 min 43 s at tt, slow and fast (ngspice's own analysis time). Before it, the clean-clone `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's 39 rows and 38 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit 82bbd12 took 10 min 23 s. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
