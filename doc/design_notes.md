@@ -292,7 +292,7 @@ Two trials on that commit (noise and noise_breakdown at tt, extracted core) chan
 - The cascode went from 60/0.5 um to 120/1 um against its flicker.
 - The opamp pairs went from 20/0.5 um to 60/1.5 um, nine times the area at the same W/L.
 
-With the schematic core (`signoff sim --schematic`), this gave 986 e at tt and 1198 e at fast, against 1194 e and 1411 e on the schematic core before. The input array rose to 39.5 % of the power, the folding source with its degeneration fell to 18.9 %, and the three opamp pairs to 8.3 % together. The CSA load (12.4 %) became the second source. An extra trial of the opamp pairs at 120/3 um read 1015 e at tt. Their added gate capacitance raised the PZ stage's noise gain, so 60/1.5 um was kept.
+With the schematic core (`signoff sim --schematic`), this gave 986 e at tt and 1198 e at fast, against 1194 e at tt on the schematic core before. The input array rose to 39.5 % of the power, the folding source with its degeneration fell to 18.9 %, and the three opamp pairs to 8.3 % together. The CSA load (12.4 %) became the second source. An extra trial of the opamp pairs at 120/3 um read 1015 e at tt. Their added gate capacitance raised the PZ stage's noise gain, so 60/1.5 um was kept.
 
 At slow the degeneration's drop grows to 0.45 V, because the resistor is high there. The stepped-degeneration run below shows why 1.15 kohm was taken.
 
