@@ -34,7 +34,7 @@ def table_of(raw):
 # KNOWN ANSWERS
 
 def test_known_terms():
-    table, counted = table_of("breakdown_known.raw")
+    table, counted = table_of("breakdown_known.txt")
     assert counted == pytest.approx(100, rel=1e-6)
     assert set(table) == set(KNOWN)
     for group, share in KNOWN.items():
@@ -42,13 +42,13 @@ def test_known_terms():
 
 
 def test_resistor_body_and_thermal_part_counted_once():
-    table, _ = table_of("breakdown_known.raw")
+    table, _ = table_of("breakdown_known.txt")
     assert table["degeneration"][0] == pytest.approx(100 / 26, rel=1e-6)
     assert table["r2"][0] == pytest.approx(100 / 26, rel=1e-6)
 
 
 def test_total_and_parts_counted_once():
-    table, _ = table_of("breakdown_known.raw")
+    table, _ = table_of("breakdown_known.txt")
     assert table["input_array"][0] == pytest.approx(1600 / 26, rel=1e-6)
     assert table["input_array"][1] == pytest.approx(100 / 26, rel=1e-6)
     assert table["folding_source"][1] == pytest.approx(144 / 26, rel=1e-6)
@@ -95,10 +95,10 @@ def test_unknown_core_device_fails():
 
 def test_sum_far_from_the_total_fails():
     with pytest.raises(breakdown.BreakdownError, match="add to 162"):
-        table_of("breakdown_far.raw")
+        table_of("breakdown_far.txt")
 
 
-@pytest.mark.parametrize("raw", ["breakdown_garbled.raw", "breakdown_short.raw"])
+@pytest.mark.parametrize("raw", ["breakdown_garbled.txt", "breakdown_short.txt"])
 def test_garbled_summary_fails(raw):
     with pytest.raises(breakdown.BreakdownError):
         breakdown.read_raw(CASES / raw)
@@ -121,7 +121,7 @@ def run_script(folder):
 
 def test_script_prints_shares(tmp_path):
     shutil.copy(CASES / "breakdown_cells.spice", tmp_path / "cells.spice")
-    shutil.copy(CASES / "breakdown_known.raw", tmp_path / "noise_terms.raw")
+    shutil.copy(CASES / "breakdown_known.txt", tmp_path / "noise_terms.raw")
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -130,7 +130,7 @@ def test_script_prints_shares(tmp_path):
 
 
 def test_script_fails_without_cell_netlist(tmp_path):
-    shutil.copy(CASES / "breakdown_known.raw", tmp_path / "noise_terms.raw")
+    shutil.copy(CASES / "breakdown_known.txt", tmp_path / "noise_terms.raw")
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "cells.spice" in result.stderr
