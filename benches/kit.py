@@ -31,3 +31,15 @@ def logical_lines(text):
         else:
             lines.append(line)
     return lines
+
+
+def init_problem(folder):
+    """What is wrong with the start-up lines that signoff gives a command's own runs, or None."""
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", folder)) / ".spiceinit"
+    if not init.is_file():
+        return f"no .spiceinit at {init}"
+    lines = [line.strip() for line in init.read_text().splitlines()]
+    for needed in ("set num_threads=1", "set enable_noisy_r"):
+        if needed not in lines:
+            return f"{init} lacks '{needed}'"
+    return None

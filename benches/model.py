@@ -315,13 +315,9 @@ def operating_point(log, *names):
 
 
 def check_init(folder):
-    init = Path(os.environ.get("SPICE_USERINIT_DIR", folder)) / ".spiceinit"
-    if not init.is_file():
-        raise BenchError(f"no .spiceinit at {init}")
-    lines = [line.strip() for line in init.read_text().splitlines()]
-    for needed in ("set num_threads=1", "set enable_noisy_r"):
-        if needed not in lines:
-            raise BenchError(f"{init} lacks '{needed}'")
+    problem = kit.init_problem(folder)
+    if problem:
+        raise BenchError(problem)
 
 
 def same_grid(*frequencies):

@@ -98,13 +98,9 @@ def compose(deck, header, cells, parents):
 # RUNS
 
 def check_init(directory):
-    init = Path(os.environ.get("SPICE_USERINIT_DIR", directory)) / ".spiceinit"
-    if not init.is_file():
-        raise PolyError(f"no .spiceinit at {init}")
-    lines = [line.strip() for line in init.read_text().splitlines()]
-    for needed in ("set num_threads=1", "set enable_noisy_r"):
-        if needed not in lines:
-            raise PolyError(f"{init} lacks '{needed}'")
+    problem = kit.init_problem(directory)
+    if problem:
+        raise PolyError(problem)
 
 
 def simulate(directory, name, text):

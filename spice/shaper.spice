@@ -4,7 +4,7 @@
 * gain by 2.4 % (one sigma) over mismatch samples at slow.
 
 * INTEGRATOR 1
-Xrin3 in n3 vss sky130_fd_pr__res_xhigh_po_2p85 l=119.56  ; Rin3 = 85.6 kohm, half the impedance of integrator 2 against its own noise
+Xrin3 in n3 vss sky130_fd_pr__res_xhigh_po_2p85 l=119.56  ; Rin3 = 85.6 kohm, integrator 1 at half its first impedance against its own noise
 Xamp1 vref n3 v3 ib1 vdd vss opamp
 Xr3 v3 n3 vss sky130_fd_pr__res_xhigh_po_2p85 l=239.25  ; R3 = 171 kohm, gain 2
 Xc3 v3 n3 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  ; C3 = 2 pF, tau 0.343 us
