@@ -18,7 +18,7 @@ The N-fold technique follows *Low-Power Amplifier for Readout Interface of Semic
 
 ## Results
 
-Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit b36a321, which ended SIGNOFF PASS. The runs of commits 2cf0bb6 and df24a5c, which differ in documents, in the name of one group of the noise breakdown and in the file names of its test cases, gave the same figures in 9 min 40 s and 9 min 4 s. The source column says what was simulated. "Extracted core" means that the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. "Model" figures come from the Python model of the model bench, fitted at the same corner. The logic rows simulate the RTL in Icarus, and the flow rows time the routed logic at the flow's own slow and fast views. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
+Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit b36a321, which ended SIGNOFF PASS. The runs of commits 2cf0bb6, df24a5c and 10072db, which differ in documents, in the name of one group of the noise breakdown, in the file names of its test cases and in one start-up check shared by two command benches, gave the same figures in 9 min 40 s, 9 min 4 s and 8 min 31 s. The source column says what was simulated. "Extracted core" means that the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. "Model" figures come from the Python model of the model bench, fitted at the same corner. The logic rows simulate the RTL in Icarus, and the flow rows time the routed logic at the flow's own slow and fast views. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|

@@ -412,4 +412,4 @@ The disc bench in the same run gave no edge error at any crossing, and the rows 
 
 ## CI time
 
-The clean-clone `.ci/run` of commit b36a321, after the noise step, took 10 min 56 s on this machine's 8 cores with an empty HOME, 555 s of it for the channel's 44 rows and 57 s for its five faults. The runs of commits 2cf0bb6 and df24a5c took 9 min 40 s and 9 min 4 s with the same figures. The new poly_tc bench adds two pulse and two noise runs, about 11 s of CPU a corner, and the gain and return rows over mismatch add 16 pulse runs. The array transients took 7 min 35 s, 7 min 14 s and 7 min 43 s at tt, slow and fast (ngspice's own analysis time). Before it, the clean-clone `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's 39 rows and 38 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit 82bbd12 took 10 min 23 s. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
+The clean-clone `.ci/run` of commit b36a321, after the noise step, took 10 min 56 s on this machine's 8 cores with an empty HOME, 555 s of it for the channel's 44 rows and 57 s for its five faults. The runs of commits 2cf0bb6, df24a5c and 10072db took 9 min 40 s, 9 min 4 s and 8 min 31 s with the same figures. The new poly_tc bench adds two pulse and two noise runs, about 11 s of CPU a corner, and the gain and return rows over mismatch add 16 pulse runs. The array transients took 7 min 35 s, 7 min 14 s and 7 min 43 s at tt, slow and fast (ngspice's own analysis time). Before it, the clean-clone `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's 39 rows and 38 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit 82bbd12 took 10 min 23 s. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
