@@ -1,4 +1,4 @@
-discriminator bench: threshold, walk and pair resolution on one channel, follower at 50 kHz on another
+discriminator bench: threshold, walk and pair resolution on one channel, follower and hold at 50 kHz on another
 .include spice/channel.spice
 .include spice/slice.spice
 .include spice/csa.spice
@@ -18,6 +18,16 @@ Vss vss 0 0
 * THRESHOLD PIN
 Vvth vthsrc 0 {vth_design}
 Rvth vthsrc vth 1k
+
+* TRIM PINS
+* The middle code, 16, on both discriminators.
+Vtrim4 trimsrc4 0 {vdd}
+Vtrim0 trimsrc0 0 0
+Rtrim4 trimsrc4 trim4 1k
+Rtrim3 trimsrc0 trim3 1k
+Rtrim2 trimsrc0 trim2 1k
+Rtrim1 trimsrc0 trim1 1k
+Rtrim0 trimsrc0 trim0 1k
 
 * SHARED BIAS
 Xbias vbp vdd vss bias
@@ -55,18 +65,19 @@ Iq0 nq0 vss pwl(0 0
 + 139u 0 139.01u {20f/30n} 139.03u {20f/30n} 139.04u 0)
 Xslice0 in0 cal test out0 ib_csa0 ib_pz0 ib_int1_0 ib_int2_0 ib_buf0 vdd vddp vss slice
 Cload0 out0 vss 10p
-Xdisc0 out0 hit0 peak0 vth ib_disc0 vdd vss disc
+Xdisc0 out0 hit0 peak0 vth trim4 trim3 trim2 trim1 trim0 ib_disc0 vdd vss disc
 Cw_hit0 hit0 vss 50f
 Cw_peak0 peak0 vss 50f
 
-* CHANNEL 1: 60 fC AT 50 KHZ
+* CHANNEL 1: 60 fC AT 50 KHZ, THEN 3 fC 5 us AFTER THE LAST
 Cdet1 in1 vss 50p
 Idark1 in1 vss {idark}
 Vq1 in1 nq1 0
 Iq1 nq1 vss pulse(0 {60f/30n} 5u 10n 10n 20n 20u 7)
+Iq1s nq1 vss pwl(0 0 130u 0 130.01u {3f/30n} 130.03u {3f/30n} 130.04u 0)
 Xslice1 in1 cal test out1 ib_csa1 ib_pz1 ib_int1_1 ib_int2_1 ib_buf1 vdd vddp vss slice
 Cload1 out1 vss 10p
-Xdisc1 out1 hit1 peak1 vth ib_disc1 vdd vss disc
+Xdisc1 out1 hit1 peak1 vth trim4 trim3 trim2 trim1 trim0 ib_disc1 vdd vss disc
 Cw_hit1 hit1 vss 50f
 Cw_peak1 peak1 vss 50f
 
@@ -75,7 +86,7 @@ Rcal cal vss 50
 Rtest test vss 1k
 
 .control
-save v(out0) v(hit0) v(peak0) i(vq0) v(out1) v(xdisc1.base) v(hit1) i(vq1)
+save v(out0) v(hit0) v(peak0) i(vq0) v(out1) v(xdisc1.base) v(hit1) v(peak1) i(vq1)
 tran 20n 150u
 let out = v(out0)
 let hit = v(hit0)
@@ -87,7 +98,8 @@ wrdata disc_a.txt out hit peak iin
 let out = v(out1)
 let base = v(xdisc1.base)
 let hit = v(hit1)
+let peak = v(peak1)
 let iin = i(vq1)
-wrdata disc_b.txt out base hit iin
+wrdata disc_b.txt out base hit peak iin
 .endc
 .end

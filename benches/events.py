@@ -160,26 +160,48 @@ def measure_isolated_and_pairs(data, level):
     }
 
 
+LARGE_CHARGE = 30e-15  # the rate train's charges, against the small one that follows
+SMALL_DELAY = 5e-6  # from the last large charge to the small one
+
+
 def measure_follower(data, level):
+    """The baseline follower over the 60 fC train, and the small charge after its last pulse."""
     time = data["time"]
     pulses = find_pulses(time, data["iin"])
-    if len(pulses) < 3:
-        raise MeasureError(f"found {len(pulses)} charges in the rate train, need at least 3")
+    train = [pulse for pulse in pulses if pulse.charge > LARGE_CHARGE]
+    if len(train) < 3:
+        raise MeasureError(f"found {len(train)} charges in the rate train, need at least 3")
+    small = [pulse for pulse in pulses if pulse.charge <= LARGE_CHARGE]
+    if len(small) != 1 or abs(small[0].t0 - train[-1].t0 - SMALL_DELAY) > 0.1e-6:
+        raise MeasureError("the train must end with one small charge 5 us after its last pulse")
+    small = small[0]
+
     offsets = []
-    for pulse in pulses:
+    for pulse in train:
         start = pulse.start - SETTLED_WINDOW
         offsets.append(mean_between(time, data["base"], start, pulse.start)
                        - mean_between(time, data["out"], start, pulse.start))
 
     hit_rises = logic_edges(time, data["hit"], level)
-    stops = [pulse.start for pulse in pulses[1:]] + [time[-1]]
+    peak_rises = logic_edges(time, data["peak"], level)
+    windows = hit_windows(time, data["hit"], level)
+    stops = [pulse.start for pulse in train[1:]] + [small.start]
     errors = sum(edges_between(hit_rises, pulse.start, stop).size != 1
-                 for pulse, stop in zip(pulses, stops))
+                 for pulse, stop in zip(train, stops))
+
+    # The small charge: one hit with one peak, on a baseline held through the large pulse
+    inside = [window for window in windows if small.start < window[0] < time[-1]]
+    small_errors = int(len(inside) != 1 or peaks_inside(peak_rises, inside[0]) != 1)
+    last = train[-1]
+    held = mean_between(time, data["base"], last.start - SETTLED_WINDOW, last.start)
+    shift = float(np.interp(small.start, time, data["base"])) - held
     return {
         "follower_offset_mv": offsets[-1] * 1e3,
         "follower_idle_mv": offsets[0] * 1e3,
         "follower_last_step_mv": (offsets[-1] - offsets[-2]) * 1e3,
         "rate_edge_errors": errors,
+        "hold_shift_mv": shift * 1e3,
+        "small_after_large_errors": small_errors,
     }
 
 
@@ -187,7 +209,7 @@ def measure_disc(directory):
     level = supply_level()
     figures = measure_isolated_and_pairs(load(directory, "disc_a.txt", "out", "hit", "peak", "iin"),
                                          level)
-    figures.update(measure_follower(load(directory, "disc_b.txt", "out", "base", "hit", "iin"),
+    figures.update(measure_follower(load(directory, "disc_b.txt", "out", "base", "hit", "peak", "iin"),
                                     level))
     return figures
 

@@ -56,11 +56,11 @@ Xhi4 hit hb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * A rising hit sets the hold latch, which opens the hold switch and charges Xct from Xtc. At the trip of
 * Xti the latch resets, and Xtk pulls the timer to vdd, so it stays done until hit has fallen.
 * A hold therefore lasts one timer period and never restarts while hit stays high.
-Xtc tsrc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; about 60 nA, the longest in the bins
+Xtc tsrc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; about 65 nA, the longest that the bins hold at ss
 Xtw tcap holdb tsrc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xtr tcap clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; empties the timer once hit and hold are low
 Xtk tcap doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; weak, so Xtr wins
-Xct tcap vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17  ; 0.6 pF, about 7 us with Xtc
+Xct tcap vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18  ; 0.65 pF, about 7 us with Xtc
 Xtin doneb tcap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long, against the crowbar current on a slow ramp
 Xtip doneb tcap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xtdn done doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -111,38 +111,57 @@ Xa4p ta4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 * TRIM DAC
 * Binary-weighted sources from the PMOS reference, each steered into one side of the
 * threshold resistor, so the code moves the threshold and never the pair's common current.
-* A set bit feeds hs2 and raises the threshold. The weights are repeated 1 um units, because
-* the kit's bins do not scale a wider or many-fingered device by its width at this length.
-Xd0 dk0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=13 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; one unit, 1/13 um
+* A set bit feeds hs2 and raises the threshold. Every weight is made of single 0.42/8 um
+* units, because the kit's bins at this length neither scale a wider or many-fingered
+* device by its width nor, for widths near 1 um, pass the model check at ss.
+Xd0 dk0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 0.15 uA at tt
 Xu0 dk0 ta0 hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl0 dk0 tb0 hs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xd1 dk1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16  ; two units
+Xd1a dk1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd1b dk1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xu1 dk1 ta1 hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl1 dk1 tb1 hs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xd2_a dk2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd2_b dk2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xd2a dk2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd2b dk2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd2c dk2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd2d dk2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xu2 dk2 ta2 hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl2 dk2 tb2 hs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xd3_a dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd3_b dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd3_c dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd3_d dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xd3a dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd3b dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd3c dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd3d dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd3e dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd3f dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd3g dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd3h dk3 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xu3 dk3 ta3 hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl3 dk3 tb3 hs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xd4_a dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd4_b dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd4_c dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd4_d dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd4_e dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd4_f dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd4_g dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xd4_h dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=13 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xd4a dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4b dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4c dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4d dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4e dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4f dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4g dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4h dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4i dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4j dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4k dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4l dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4m dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4n dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4o dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xd4p dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xu4 dk4 ta4 hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xl4 dk4 tb4 hs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * HYSTERESIS
-Xyd dy pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=13 nf=3 ad=0.87 as=0.87 pd=7.7 ps=7.7  ; three units
-Xyh dy hit hs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; lowers the threshold while hit is high
+* Three units leave hs2 for hs1 while hit is high, which lowers the trip by three code steps.
+Xya dy pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xyb dy pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xyc dy pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xyh dy hit hs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xyl dy hb hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PEAK COMPARATOR

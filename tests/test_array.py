@@ -152,6 +152,50 @@ def test_disc_figures(tmp_path, supply):
     assert figures["follower_idle_mv"] == pytest.approx(-2.0, abs=1e-3)
     assert figures["follower_last_step_mv"] == pytest.approx(-0.5, abs=1e-3)
     assert figures["rate_edge_errors"] == 0
+    assert figures["hold_shift_mv"] == pytest.approx(-0.3, abs=1e-3)
+    assert figures["small_after_large_errors"] == 0
+
+
+def rewrite_disc_b(tmp_path, change):
+    """disc_b.txt with change(time, columns) applied to its columns."""
+    text = (CASES / "disc_b.txt").read_text().splitlines()
+    names = text[0].split()
+    rows = np.array([[float(x) for x in line.split()] for line in text[1:]])
+    change(rows[:, 0], {name: rows[:, index] for index, name in enumerate(names)})
+    with open(tmp_path / "disc_b.txt", "w") as handle:
+        handle.write(text[0] + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    shutil.copy(CASES / "disc_a.txt", tmp_path)
+
+
+def test_small_charge_without_hit_counts(tmp_path, supply):
+    def drop_hit(time, columns):
+        columns["hit"][time > 45e-6] = 0.0
+    rewrite_disc_b(tmp_path, drop_hit)
+    assert events.measure_disc(str(tmp_path))["small_after_large_errors"] == 1
+
+
+def test_small_charge_with_two_peaks_counts(tmp_path, supply):
+    def second_peak(time, columns):
+        columns["peak"][(time > 47.4e-6) & (time < 47.5e-6)] = 1.8
+    rewrite_disc_b(tmp_path, second_peak)
+    assert events.measure_disc(str(tmp_path))["small_after_large_errors"] == 1
+
+
+def test_hold_shift_either_sign(tmp_path, supply):
+    def raise_base(time, columns):
+        columns["base"][time > 42.3e-6] = 0.9968
+    rewrite_disc_b(tmp_path, raise_base)
+    assert events.measure_disc(str(tmp_path))["hold_shift_mv"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_train_without_small_charge_fails(tmp_path, supply):
+    def remove_small(time, columns):
+        columns["iin"][time > 45e-6] = 0.0
+    rewrite_disc_b(tmp_path, remove_small)
+    with pytest.raises(MeasureError):
+        events.measure_disc(str(tmp_path))
 
 
 def test_disc_missing_peak_counts(tmp_path, supply):
