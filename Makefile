@@ -30,14 +30,16 @@ extracted: layout
 	signoff extract layout/extract.toml csa_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core_merged.spice
 
-# Pile-up logic for the array bench's d_cosim instance. The RTL has no timescale of its own, and
+# Array logic for the array bench's d_cosim instance. The RTL has no timescale of its own, and
 # d_cosim hands Icarus the SPICE time in its time unit, so one is given here.
-cosim: build/cosim/pileup_cosim.vvp
+LOGIC_RTL := rtl/logic_cosim.sv rtl/array_logic.sv rtl/pileup.sv rtl/config_register.sv
 
-build/cosim/pileup_cosim.vvp: rtl/pileup.sv rtl/pileup_cosim.sv
+cosim: build/cosim/logic_cosim.vvp
+
+build/cosim/logic_cosim.vvp: $(LOGIC_RTL)
 	mkdir -p build/cosim
 	printf '+timescale+1ns/1ps\n' > build/cosim/timescale.cf
-	iverilog -g2012 -c build/cosim/timescale.cf -s pileup_cosim -o $@ rtl/pileup_cosim.sv rtl/pileup.sv
+	iverilog -g2012 -c build/cosim/timescale.cf -s logic_cosim -o $@ $(LOGIC_RTL)
 
 signoff: deps extracted cosim
 	@for config in $(CONFIGS); do \

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
 PLATFORM = "sky130hd"
-DESIGN = "pileup"
+DESIGN = "array_logic"
 CORNERS = ("slow", "fast")
 JOBS = 2
 

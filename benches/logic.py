@@ -6,10 +6,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / "pileup.sv"]
+RTL = [ROOT / "rtl" / name for name in ("pileup.sv", "config_register.sv", "array_logic.sv")]
+TESTBENCHES = ROOT / "benches" / "logic"
+
+# Each figure is the sum of its testbenches' counts.
 BENCHES = {
-    "failures": ROOT / "benches" / "logic" / "pileup_tb.sv",
-    "x_outputs": ROOT / "benches" / "logic" / "pileup_reset_tb.sv",
+    "failures": [TESTBENCHES / "pileup_tb.sv", TESTBENCHES / "array_logic_tb.sv"],
+    "x_outputs": [TESTBENCHES / "array_logic_reset_tb.sv"],
 }
 
 
@@ -31,7 +34,8 @@ def simulate(bench, name, folder):
     image = folder / f"{bench.stem}.vvp"
     log = folder / f"{bench.stem}.log"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), *map(str, RTL), str(bench)],
+        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", bench.stem, "-o", str(image),
+         *map(str, RTL), str(bench)],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise LogicError(f"iverilog failed on {bench.name}:\n{compile_run.stderr}")
@@ -48,12 +52,16 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
     status = 0
-    for name, bench in BENCHES.items():
+    for name, benches in BENCHES.items():
         try:
-            print(f"{name} = {simulate(bench, name, folder)}")
+            counts = [simulate(bench, name, folder) for bench in benches]
         except (LogicError, OSError) as error:
             print(f"logic: {error}", file=sys.stderr)
             status = 1
+            continue
+        for bench, count in zip(benches, counts):
+            print(f"{bench.name}: {name} = {count}", file=sys.stderr)
+        print(f"{name} = {sum(counts)}")
     return status
 
 

@@ -2,12 +2,14 @@ FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 SKY130_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = pileup
-export DESIGN_NICKNAME = pileup
+export DESIGN_NAME = array_logic
+export DESIGN_NICKNAME = array_logic
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/pileup.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/pileup.sv \
+  $(PROJECT_DIR)/rtl/config_register.sv \
+  $(PROJECT_DIR)/rtl/array_logic.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # TIMING CORNERS

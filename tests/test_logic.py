@@ -43,7 +43,7 @@ def test_empty_log_fails():
 def test_compile_error_exits_nonzero(tmp_path, monkeypatch):
     broken = tmp_path / "broken_tb.sv"
     broken.write_text("module broken_tb; initial $display(\"failures = 0\") endmodule\n")
-    monkeypatch.setattr(logic, "BENCHES", {"failures": broken})
+    monkeypatch.setattr(logic, "BENCHES", {"failures": [broken]})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main() != 0
 
@@ -51,6 +51,32 @@ def test_compile_error_exits_nonzero(tmp_path, monkeypatch):
 def test_bench_without_figure_exits_nonzero(tmp_path, monkeypatch):
     silent = tmp_path / "silent_tb.sv"
     silent.write_text("module silent_tb; initial $finish; endmodule\n")
-    monkeypatch.setattr(logic, "BENCHES", {"failures": silent})
+    monkeypatch.setattr(logic, "BENCHES", {"failures": [silent]})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main() != 0
+
+
+def bench_printing(folder, name, lines):
+    bench = folder / f"{name}.sv"
+    shown = "".join(f'$display("{line}"); ' for line in lines)
+    bench.write_text(f"module {name}; initial begin {shown}$finish; end endmodule\n")
+    return bench
+
+
+def test_counts_of_two_benches_add_up(tmp_path, monkeypatch, capsys):
+    first = bench_printing(tmp_path, "first_tb", ["failures = 2"])
+    second = bench_printing(tmp_path, "second_tb", ["checks = 40", "failures = 3"])
+    monkeypatch.setattr(logic, "BENCHES", {"failures": [first, second]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main() == 0
+    assert capsys.readouterr().out.splitlines() == ["failures = 5"]
+
+
+@pytest.mark.parametrize("lines", [[], ["failures = -1"], ["failures = 0", "failures = 0"]])
+def test_second_bench_without_one_count_fails(tmp_path, monkeypatch, capsys, lines):
+    first = bench_printing(tmp_path, "first_tb", ["failures = 0"])
+    second = bench_printing(tmp_path, "second_tb", lines)
+    monkeypatch.setattr(logic, "BENCHES", {"failures": [first, second]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic.main() != 0
+    assert "failures" not in capsys.readouterr().out

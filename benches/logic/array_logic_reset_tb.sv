@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module pileup_reset_tb;
+module array_logic_reset_tb;
 
   localparam int  CHANNELS = 8;
   localparam int  WINDOW   = 70;
@@ -11,29 +11,40 @@ module pileup_reset_tb;
   logic                rst_n = 1'b1;
   logic [CHANNELS-1:0] hit = 8'b0011_0101;
   logic [CHANNELS-1:0] peak = 8'b0101_0011;
+  logic                cfg_enable = 1'b0;
+  logic                cfg_data = 1'b1;
   logic [CHANNELS-1:0] accept, pileup;
+  logic [39:0]         trim;
+  logic [7:0]          mode;
+  logic                cfg_readback;
   int                  unknown_before = 0;
   int                  x_outputs = 0;
 
-  pileup #(.CHANNELS(CHANNELS), .WINDOW(WINDOW)) dut (.*);
+  array_logic dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
+
+  function automatic int unknown_bits();
+    logic [64:0] outputs;   // accept, pileup, trim, mode, cfg_readback
+    int count;
+    outputs = {accept, pileup, trim, mode, cfg_readback};
+    count = 0;
+    for (int k = 0; k < $bits(outputs); k++) count += $isunknown(outputs[k]);
+    return count;
+  endfunction
 
   // Every register of the design starts unknown in four-state simulation. The clock
   // runs for a few cycles before reset, so a register that reset misses stays unknown.
   initial begin
     repeat (3) @(negedge clk);
-    for (int c = 0; c < CHANNELS; c++)
-      unknown_before += $isunknown(accept[c]) + $isunknown(pileup[c]);
+    unknown_before = unknown_bits();
 
     #(13.0) rst_n = 1'b0;
     repeat (4) @(negedge clk);
     #(27.0) rst_n = 1'b1;
 
     fork
-      repeat (SAMPLES) @(negedge clk)
-        for (int c = 0; c < CHANNELS; c++)
-          x_outputs += $isunknown(accept[c]) + $isunknown(pileup[c]);
+      repeat (SAMPLES) @(negedge clk) x_outputs += unknown_bits();
 
       // flip the held inputs once, so that an event is seen after reset
       begin
@@ -41,6 +52,14 @@ module pileup_reset_tb;
         #(31.0) hit = ~hit;
         repeat (10) @(negedge clk);
         #(7.0) hit = ~hit;
+      end
+
+      // shift a few ones into the chain and load them
+      begin
+        repeat (20) @(negedge clk);
+        #(7.0) cfg_enable = 1'b1;
+        repeat (12) @(negedge clk);
+        #(7.0) cfg_enable = 1'b0;
       end
     join
 

@@ -183,7 +183,35 @@ The logic runs on one clock of 10 MHz. Each channel's hit and peak pass a two-st
 | accept | output | 8 | one cycle per accepted event |
 | pileup | output | 8 | one cycle per flagged event |
 
-The logic goes through the kit's OpenROAD flow on sky130_fd_sc_hd with a 100 ns clock and a 5 % derate. Synthesis gives 518 cells, 152 of them flip-flops, placed on a 136 um by 136 um die at 35 % utilization. The worst setup slack is 66.7 ns (slow view, 68.7 ns at fast) and the worst hold slack 0.10 ns (fast view, 0.50 ns at slow), with no routing violation (flow bench of the CI run). The kit has no Liberty view at the specification's slow and fast corners, so the flow times ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, both harsher than the corners.
+The logic also holds the array's configuration register (rtl/config_register.sv), a 5-bit trim word for each channel and a mode byte. rtl/array_logic.sv joins the register and the pile-up logic, and it is the top of the flow and of the co-simulation model (rtl/logic_cosim.sv).
+
+| port | direction | width | function |
+|---|---|---|---|
+| cfg_enable | input | 1 | high while the chain shifts |
+| cfg_data | input | 1 | serial data, one bit a cycle |
+| cfg_readback | output | 1 | top bit of the chain |
+| trim | output | 40 | trim word of channel c on trim[5c+4:5c] |
+| mode | output | 8 | mode byte |
+
+The register is written through a 48-bit shift chain on the logic's clock. While cfg_enable is high, every rising edge of clk shifts the chain up by one bit and takes cfg_data into bit 0. A word takes 48 cycles and is sent from mode[7] down to bit 0 of channel 0's trim word, each field MSB first. At the first rising edge that samples cfg_enable low again, the chain is copied into the active register, which drives trim and mode. The outputs therefore hold still while the chain shifts and change only at that edge. Two loads may follow each other with cfg_enable low for a single cycle. A pulse shorter than 48 cycles loads the old chain shifted up by the bits sent, and a longer one keeps the last 48 bits.
+
+cfg_readback is bit 47 of the chain. The chain keeps the last word shifted in, so the next write brings the previous word out on cfg_readback, mode[7] first and in the order it was sent. To read the register without changing it, the same word is written back. Reset clears mode and sets every trim word to 16, the middle code, in both the chain and the active register, so a read straight after reset returns that value.
+
+The tester changes cfg_enable and cfg_data within 20 ns after a falling edge of clk, and reads cfg_readback at the falling edge before it drives the next bit. The flow's constraints time both.
+
+| chain bits | output | field | reset value |
+|---|---|---|---|
+| 47:40 | mode[7:0] | mode byte | 0 |
+| 39:35 | trim[39:35] | trim word of channel 7 | 16 |
+| 34:30 | trim[34:30] | trim word of channel 6 | 16 |
+| 29:25 | trim[29:25] | trim word of channel 5 | 16 |
+| 24:20 | trim[24:20] | trim word of channel 4 | 16 |
+| 19:15 | trim[19:15] | trim word of channel 3 | 16 |
+| 14:10 | trim[14:10] | trim word of channel 2 | 16 |
+| 9:5 | trim[9:5] | trim word of channel 1 | 16 |
+| 4:0 | trim[4:0] | trim word of channel 0 | 16 |
+
+The logic goes through the kit's OpenROAD flow on sky130_fd_sc_hd with a 100 ns clock and a 5 % derate, with array_logic as the top. Synthesis gives 725 cells, 249 of them flip-flops, placed on a 170 um by 170 um die at 35 % utilization. The worst setup slack is 25.59 ns (slow view, 28.46 ns at fast) and the worst hold slack 0.093 ns (fast view, 0.23 ns at slow), with no routing violation. The worst setup path runs from cfg_enable, which the tester changes after the falling edge, to the active register. The figures come from `signoff sim signoff/channel.toml flow --corner tt`, which took 5 min 6 s on two cores, and not yet from a CI run. The kit has no Liberty view at the specification's slow and fast corners, so the flow times ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, both harsher than the corners.
 
 In the array bench the logic runs in Icarus through ngspice's d_cosim, with the eight channels and discriminators as transistors. The scenario holds isolated charges from 4 fC to 60 fC, pairs 3 us, 5 us and 8 us apart on one channel, two charges inside one time over threshold (10 fC 1.5 us apart and 20 fC 2 us apart), simultaneous charges on all eight channels, and a channel with 60 fC at 50 kHz that takes 4 fC between two of its pulses. Every event was classified as the scenario expects at slow, tt and fast (array row of the CI run). A pair 3 us or 2 us apart can fall inside one time over threshold, where it is flagged once as one event with two peaks, and the scenario takes either outcome.
 
