@@ -34,6 +34,7 @@ SHAPE_FINE = 2.5e-6  # after the charge, where the shape is kept at 40 ns
 WIDE = (0.05, 6.0)  # fC, bracket of a threshold with no estimate
 BISECTIONS = 10
 NEIGHBOUR_SPAN = 0.5  # fC, bracket of a neighbouring code above or below a known one
+OVERLAP = 0.05  # fC, how far a neighbour's bracket reaches past the known threshold
 NEIGHBOUR_BISECTIONS = 7
 
 # Hold bench
@@ -138,6 +139,10 @@ def disc_guesses(text):
         if not found:
             continue
         name, value = found.groups()
+        # The trim pins' inverters and sources follow the code, and a guess of the middle
+        # code's levels sent the operating point of other codes through sqrt errors.
+        if re.fullmatch(r"xdisc0\.(ta|tb|dk)\d", name):
+            continue
         for prefix, renamed in GUESS_NAMES.items():
             if name == prefix or (prefix.endswith(".") and name.startswith(prefix)):
                 lines.append(f".nodeset v({renamed + name[len(prefix):]})={value}")
@@ -154,7 +159,7 @@ def shape_file(path, grid, shape):
             handle.write(f"{CHARGE_START + t:.9g} {value:.6e}\n")
 
 
-def disc_deck(settings, rest, vth, noise=False, powerup=False):
+def disc_deck(settings, rest, vth, code=MIDDLE, noise=False, powerup=False):
     vdd = settings["vdd"]
     lines = [
         "discriminator alone on the channel's pulse shape",
@@ -188,7 +193,7 @@ def disc_deck(settings, rest, vth, noise=False, powerup=False):
         f"Cload out vss {LOAD_FARADS:g}",
         "",
         "* TRIM PINS",
-        *[f"Vtrim{b} trimsrc{b} 0 0" for b in range(BITS)],
+        *[f"Vtrim{b} trimsrc{b} 0 {vdd if code >> b & 1 else 0}" for b in range(BITS)],
         *[f"Rtrim{b} trimsrc{b} trim{b} 1k" for b in range(BITS)],
         "",
         "Xdisc out hit peak vth trim4 trim3 trim2 trim1 trim0 ib_disc vdd vss disc",
@@ -237,28 +242,33 @@ def bisect(low, high, steps, label):
             "  let k = k + 1", "end", f'echo "result {label} $&lo $&hi"']
 
 
-SEARCH_VECTORS = ["lo", "hi", "k", "mid", "h", "bit", "level", "code", "test", "trimmed", "low", "high",
-                  "above", "below", "step", "probe"]
+SEARCH_VECTORS = ["lo", "hi", "k", "mid", "h", "bit", "level", "code", "test", "untrimmed", "trimmed", "low",
+                  "high", "above", "below", "step", "probe"]
 
 
 def search_script(vdd):
     lines = control_start(vdd, SEARCH_VECTORS)
     lines += set_code(MIDDLE)
     lines += bisect(*WIDE, BISECTIONS, "untrimmed")
+    lines += ["let untrimmed = (lo + hi) / 2", f"let low = untrimmed - {OVERLAP}",
+              f"let high = untrimmed + {NEIGHBOUR_SPAN}", *set_code(MIDDLE + 1)]
+    lines += bisect("low", "high", NEIGHBOUR_BISECTIONS, "upper")
 
-    # successive approximation: a hit at the target means the threshold lies below it
-    lines += ["let code = 0", f"let probe = {TARGET_FC}"]
-    for b in reversed(range(BITS)):
-        lines += [f"let test = code + {2 ** b}", *set_code_vector("test"), *trial("probe"),
-                  "if h > vhalf", "  let code = test", "end"]
-    lines += ['echo "result code $&code"', *set_code_vector("code")]
+    # The code from the middle one's threshold and step, so the search never visits the
+    # lowest codes, whose threshold can lie inside the hysteresis and leave hit stuck.
+    lines += ["let step = (lo + hi) / 2 - untrimmed",
+              f"let code = floor({MIDDLE} + ({TARGET_FC} - untrimmed) / step + 0.5)",
+              "if code < 0", "  let code = 0", "end", f"if code > {CODES - 1}", f"  let code = {CODES - 1}", "end",
+              'echo "result code $&code"', *set_code_vector("code")]
     lines += bisect(*WIDE, BISECTIONS, "trimmed")
     lines += ["let trimmed = (lo + hi) / 2"]
 
-    # neighbouring code, above unless the code is the last
-    lines += [f"if code < {CODES - 1}", "  let test = code + 1", "  let low = trimmed",
-              f"  let high = trimmed + {NEIGHBOUR_SPAN}", "else", "  let test = code - 1",
-              f"  let low = trimmed - {NEIGHBOUR_SPAN}", "  let high = trimmed", "end", *set_code_vector("test")]
+    # the neighbouring code on the target's side, where there is one
+    lines += [f"let test = code + 1", f"if trimmed > {TARGET_FC}", "  let test = code - 1", "end",
+              "if test < 0", "  let test = 1", "end", f"if test > {CODES - 1}", f"  let test = {CODES - 2}", "end",
+              "if test > code", "  let low = trimmed - " + str(OVERLAP), f"  let high = trimmed + {NEIGHBOUR_SPAN}",
+              "else", f"  let low = trimmed - {NEIGHBOUR_SPAN}", f"  let high = trimmed + {OVERLAP}", "end",
+              *set_code_vector("test")]
     lines += bisect("low", "high", NEIGHBOUR_BISECTIONS, "neighbour")
     lines += ['echo "result neighbour_code $&test"']
 
@@ -282,7 +292,8 @@ def sweep_script(vdd):
     lines += set_code(0)
     lines += bisect(*WIDE, BISECTIONS, "code0")
     for code in range(1, CODES):
-        lines += ["let low = (lo + hi) / 2 - 0.05", f"let high = low + {NEIGHBOUR_SPAN}", *set_code(code)]
+        lines += [f"let low = (lo + hi) / 2 - {OVERLAP}", f"let high = low + {NEIGHBOUR_SPAN} + {OVERLAP}",
+                  *set_code(code)]
         lines += bisect("low", "high", NEIGHBOUR_BISECTIONS, f"code{code}")
     lines += ["quit", ".endc", ".end"]
     return lines
@@ -330,31 +341,29 @@ def single(results, name):
 
 def search_figures(results, vdd, target=TARGET_FC):
     untrimmed = threshold(results, "untrimmed", *WIDE)
+    threshold(results, "upper", untrimmed - OVERLAP, untrimmed + NEIGHBOUR_SPAN)
     code = single(results, "code")
     if code != int(code) or not 0 <= code < CODES:
         raise TrimError(f"code {code:g} is not a trim code")
-    approximation = threshold(results, "trimmed", *WIDE)
+    estimate = threshold(results, "trimmed", *WIDE)
     neighbour_code = single(results, "neighbour_code")
     if abs(neighbour_code - code) != 1:
         raise TrimError(f"neighbouring code {neighbour_code:g} beside {code:g}")
-    side = 1 if neighbour_code > code else -1
-    low, high = ((approximation, approximation + NEIGHBOUR_SPAN) if side > 0
-                 else (approximation - NEIGHBOUR_SPAN, approximation))
+    low, high = ((estimate - OVERLAP, estimate + NEIGHBOUR_SPAN) if neighbour_code > code
+                 else (estimate - NEIGHBOUR_SPAN, estimate + OVERLAP))
     neighbour = threshold(results, "neighbour", low, high)
     chosen = single(results, "chosen")
-    if chosen not in (code, neighbour_code):
-        raise TrimError(f"chosen code {chosen:g} is neither {code:g} nor {neighbour_code:g}")
-    nearer = neighbour_code if abs(neighbour - target) < abs(approximation - target) else code
+    nearer = neighbour_code if abs(neighbour - target) < abs(estimate - target) else code
     if chosen != nearer:
         raise TrimError(f"chosen code {chosen:g}, but {nearer:g} lies nearer the target")
-    trimmed = neighbour if chosen == neighbour_code else approximation
+    trimmed = neighbour if chosen == neighbour_code else estimate
     above, below = single(results, "above"), single(results, "below")
     return {
         "untrimmed_fc": untrimmed,
         "trim_code": int(chosen),
         "trimmed_fc": trimmed,
         "trimmed_error_fc": trimmed - target,
-        "step_fc": abs(neighbour - approximation),
+        "step_fc": abs(neighbour - estimate),
         "step_check_errors": int(above < vdd / 2) + int(below > vdd / 2),
     }
 
@@ -362,8 +371,8 @@ def search_figures(results, vdd, target=TARGET_FC):
 def sweep_figures(results):
     thresholds = [threshold(results, "code0", *WIDE)]
     for code in range(1, CODES):
-        low = thresholds[-1] - 0.05
-        thresholds.append(threshold(results, f"code{code}", low, low + NEIGHBOUR_SPAN))
+        low = thresholds[-1] - OVERLAP
+        thresholds.append(threshold(results, f"code{code}", low, low + NEIGHBOUR_SPAN + OVERLAP))
     steps = np.diff(thresholds)
     return {
         "code0_fc": thresholds[0],
