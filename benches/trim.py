@@ -28,11 +28,12 @@ LOAD_FARADS = 10e-12
 # Every trial puts one charge on the drive at CHARGE_START and looks for a hit before
 # TRIAL_STOP. A charge near threshold trips the comparator around its peak.
 CHARGE_START = 0.3e-6
-TRIAL_STOP = 2.6e-6
+TRIAL_STOP = 2.2e-6
 SHAPE_SPAN = 12e-6  # of the 10 fC response kept as the unit shape
 SHAPE_FINE = 2.5e-6  # after the charge, where the shape is kept at 40 ns
 WIDE = (0.05, 6.0)  # fC, bracket of a threshold with no estimate
 BISECTIONS = 10
+PREDICTED_SPAN = 0.3  # fC either side of a code's threshold predicted from the middle code's step
 NEIGHBOUR_SPAN = 0.5  # fC, bracket of a neighbouring code above or below a known one
 OVERLAP = 0.05  # fC, how far a neighbour's bracket reaches past the known threshold
 NEIGHBOUR_BISECTIONS = 7
@@ -259,8 +260,10 @@ def search_script(vdd):
     lines += ["let step = (lo + hi) / 2 - untrimmed",
               f"let code = floor({MIDDLE} + ({TARGET_FC} - untrimmed) / step + 0.5)",
               "if code < 0", "  let code = 0", "end", f"if code > {CODES - 1}", f"  let code = {CODES - 1}", "end",
-              'echo "result code $&code"', *set_code_vector("code")]
-    lines += bisect(*WIDE, BISECTIONS, "trimmed")
+              'echo "result code $&code"', *set_code_vector("code"),
+              f"let low = untrimmed + (code - {MIDDLE}) * step - {PREDICTED_SPAN}",
+              f"let high = low + {2 * PREDICTED_SPAN}"]
+    lines += bisect("low", "high", NEIGHBOUR_BISECTIONS, "trimmed")
     lines += ["let trimmed = (lo + hi) / 2"]
 
     # the neighbouring code on the target's side, where there is one
@@ -341,11 +344,12 @@ def single(results, name):
 
 def search_figures(results, vdd, target=TARGET_FC):
     untrimmed = threshold(results, "untrimmed", *WIDE)
-    threshold(results, "upper", untrimmed - OVERLAP, untrimmed + NEIGHBOUR_SPAN)
+    step = threshold(results, "upper", untrimmed - OVERLAP, untrimmed + NEIGHBOUR_SPAN) - untrimmed
     code = single(results, "code")
     if code != int(code) or not 0 <= code < CODES:
         raise TrimError(f"code {code:g} is not a trim code")
-    estimate = threshold(results, "trimmed", *WIDE)
+    predicted = untrimmed + (code - MIDDLE) * step
+    estimate = threshold(results, "trimmed", predicted - PREDICTED_SPAN, predicted + PREDICTED_SPAN)
     neighbour_code = single(results, "neighbour_code")
     if abs(neighbour_code - code) != 1:
         raise TrimError(f"neighbouring code {neighbour_code:g} beside {code:g}")
