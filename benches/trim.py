@@ -20,8 +20,6 @@ BITS = 5
 MIDDLE = 16
 CODES = 2 ** BITS
 VTH_DESIGN = 1.2
-# The sweep runs at a higher vth, so that code 0 still trips on a positive charge.
-VTH_SWEEP = 1.6
 SOURCE_OHMS = 100  # buffer output, estimated
 LOAD_FARADS = 10e-12
 
@@ -291,13 +289,15 @@ def search_script(vdd):
 
 
 def sweep_script(vdd):
+    """Codes 16 to 31 at the design vth, and 0 to 16 at vth = vdd, where code 0 still trips."""
     lines = control_start(vdd, SEARCH_VECTORS)
-    lines += set_code(0)
-    lines += bisect(*WIDE, BISECTIONS, "code0")
-    for code in range(1, CODES):
-        lines += [f"let low = (lo + hi) / 2 - {OVERLAP}", f"let high = low + {NEIGHBOUR_SPAN} + {OVERLAP}",
-                  *set_code(code)]
-        lines += bisect("low", "high", NEIGHBOUR_BISECTIONS, f"code{code}")
+    for label, vth, codes in (("high", VTH_DESIGN, range(MIDDLE, CODES)), ("low", "vhigh", range(MIDDLE + 1))):
+        lines += [f"alter vvth {vth}", *set_code(codes[0])]
+        lines += bisect(*WIDE, BISECTIONS, f"{label}{codes[0]}")
+        for code in codes[1:]:
+            lines += [f"let low = (lo + hi) / 2 - {OVERLAP}", f"let high = low + {NEIGHBOUR_SPAN} + {OVERLAP}",
+                      *set_code(code)]
+            lines += bisect("low", "high", NEIGHBOUR_BISECTIONS, f"{label}{code}")
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -373,17 +373,20 @@ def search_figures(results, vdd, target=TARGET_FC):
 
 
 def sweep_figures(results):
-    thresholds = [threshold(results, "code0", *WIDE)]
-    for code in range(1, CODES):
-        low = thresholds[-1] - OVERLAP
-        thresholds.append(threshold(results, f"code{code}", low, low + NEIGHBOUR_SPAN + OVERLAP))
-    steps = np.diff(thresholds)
+    halves = {}
+    for label, codes in (("high", range(MIDDLE, CODES)), ("low", range(MIDDLE + 1))):
+        thresholds = [threshold(results, f"{label}{codes[0]}", *WIDE)]
+        for code in codes[1:]:
+            low = thresholds[-1] - OVERLAP
+            thresholds.append(threshold(results, f"{label}{code}", low, low + NEIGHBOUR_SPAN + OVERLAP))
+        halves[label] = np.array(thresholds)
+    steps = np.concatenate([np.diff(halves["low"]), np.diff(halves["high"])])
     return {
-        "code0_fc": thresholds[0],
-        "middle_fc": thresholds[MIDDLE],
-        "code31_fc": thresholds[-1],
-        "range_down_fc": thresholds[MIDDLE] - thresholds[0],
-        "range_up_fc": thresholds[-1] - thresholds[MIDDLE],
+        "middle_fc": halves["high"][0],
+        "code31_fc": halves["high"][-1],
+        "code0_raised_fc": halves["low"][0],
+        "range_down_fc": halves["low"][-1] - halves["low"][0],
+        "range_up_fc": halves["high"][-1] - halves["high"][0],
         "step_max_fc": float(steps.max()),
         "step_min_fc": float(steps.min()),
         "monotonic_errors": int(np.count_nonzero(steps <= 0)),
@@ -463,7 +466,7 @@ def run_search(settings, rest, grid, shape, offset_fc=0.0):
 def run_sweep(settings, rest, grid, shape):
     directory = settings["directory"]
     shape_file(directory / "shape.txt", grid, shape)
-    deck = disc_deck(settings, rest, VTH_SWEEP)
+    deck = disc_deck(settings, rest, VTH_DESIGN)
     log = simulate(directory, "sweep", deck + "\n".join(sweep_script(settings["vdd"])) + "\n")
     return sweep_figures(read_results(log))
 

@@ -70,29 +70,41 @@ def test_garbled_or_repeated_result_fails():
         trim.read_results("result code\n")
 
 
-def sweep_log(thresholds):
+def sweep_log(thresholds, raise_by=1.5):
+    """The two halves of a sweep from one set of thresholds, the lower half raised by raise_by."""
     lines = []
-    for code, value in enumerate(thresholds):
-        lines.append(f"result code{code} {value - 0.002:.6f} {value + 0.002:.6f}")
+    for code in range(trim.MIDDLE, trim.CODES):
+        value = thresholds[code]
+        lines.append(f"result high{code} {value - 0.002:.6f} {value + 0.002:.6f}")
+    for code in range(trim.MIDDLE + 1):
+        value = thresholds[code] + raise_by
+        lines.append(f"result low{code} {value - 0.002:.6f} {value + 0.002:.6f}")
     return "\n".join(lines) + "\n"
 
 
 def test_sweep_step_and_monotonicity():
-    thresholds = 1.0 + 0.16 * np.arange(trim.CODES)
+    thresholds = 0.5 + 0.1 * np.arange(trim.CODES)
     figures = trim.sweep_figures(trim.read_results(sweep_log(thresholds)))
     assert figures["monotonic_errors"] == 0
-    assert figures["step_max_fc"] == pytest.approx(0.16, abs=1e-6)
-    assert figures["range_down_fc"] == pytest.approx(16 * 0.16)
-    assert figures["range_up_fc"] == pytest.approx(15 * 0.16)
+    assert figures["step_max_fc"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["range_down_fc"] == pytest.approx(16 * 0.1)
+    assert figures["range_up_fc"] == pytest.approx(15 * 0.1)
+    assert figures["middle_fc"] == pytest.approx(2.1)
 
 
-def test_sweep_counts_a_step_back_in_either_place():
-    thresholds = 1.0 + 0.16 * np.arange(trim.CODES)
+def test_sweep_counts_a_step_back_in_either_half():
+    thresholds = 0.5 + 0.1 * np.arange(trim.CODES)
     early, late = thresholds.copy(), thresholds.copy()
     early[3] = early[2] - 0.03
     late[30] = late[29] - 0.03
     for values in (early, late):
         assert trim.sweep_figures(trim.read_results(sweep_log(values)))["monotonic_errors"] == 1
+
+
+def test_sweep_missing_code_fails():
+    text = sweep_log(0.5 + 0.1 * np.arange(trim.CODES)).replace("result low7 ", "result lower7 ")
+    with pytest.raises(trim.TrimError):
+        trim.sweep_figures(trim.read_results(text))
 
 
 # HOLD FIGURES
