@@ -410,6 +410,40 @@ The disc bench in the same run gave no edge error at any crossing, and the rows 
 | ss, 0 C, 1.7 V, low passives | 2.17 fC | 208 ns | 1.0 us | -0.66 mV |
 | ff, 70 C, 1.9 V, high passives | 2.28 fC | 338 ns | 1.5 us | -2.36 mV |
 
+## Array over mismatch
+
+We ran the array bench over eight mismatch samples at tt on the netlists of commit 82773a6, with `signoff sim benches/array_mismatch.toml array --corner tt --samples 8 -j 3` after `make extracted cosim`. Every sample classified all 16 events right, and no log holds a sqrt, time step, singular matrix or error message. The run times are ngspice's own analysis times. Other work shared the eight cores, so they are longer than the 7 min 35 s of the CI run.
+
+| run | misclassified | time points | run time |
+|---|---|---|---|
+| nominal | 0 | 7,156 | 12 min 12 s |
+| sample 1 | 0 | 8,553 | 14 min 2 s |
+| sample 2 | 0 | 8,617 | 14 min 16 s |
+| sample 3 | 0 | 8,570 | 13 min 11 s |
+| sample 4 | 0 | 8,512 | 14 min 9 s |
+| sample 5 | 0 | 8,503 | 13 min 44 s |
+| sample 6 | 0 | 8,742 | 17 min 45 s |
+| sample 7 | 0 | 8,643 | 18 min 3 s |
+| sample 8 | 0 | 8,648 | 17 min 48 s |
+
+Every initial operating point lies between 0 V and 1.8 V. Outside the discriminators no node is more than 80 mV from the nominal point, and those that move most are the shaper outputs and the nodes of the CSA's filter resistors. Inside the discriminators the comparator offsets show. The peak comparator rests low on channel 1 of sample 1 and on channels 6 and 7 of sample 2, and those samples still classified every event right.
+
+signoff does not judge the row array_mismatch from this run. All eight samples gave the same count, so it reports that nothing shows the mismatch acting and asks for an analog figure beside the count. The bench prints counts only, and the figure has to come from the array deck, which was not changed here.
+
+### The sample that stopped
+
+The stop seen on the discriminator of attempt 2 was reproduced. signoff wrote the sample decks of commit 2fc15e7 (the netlists of 82bbd12) with a stand-in for ngspice, and the deck of sample 4 was run by hand with signoff's start-up file and a few extra saved nodes. It stopped at 9.6765 us with `Timestep too small ... trouble with node "xarray.xbias.vbn"`, after five lines of `Error: -478.667 out of range for sqrt` in `b.xarray.xslice0.xshaper.xamp2.xrz.x0.brbody_1`. That is the body of the compensation resistor of integrator 2's opamp in channel 0 (Xrz, 0.69/3 um), not one of the shaping resistors.
+
+The circuit does not put that body outside its range:
+
+- Channel 0 had been at rest since its 4 fC charge at 2 us, and its shaper nodes sat between 1.02 V and 1.05 V when the run stopped.
+- The operating point of the sample lay within the rails and close to benches/nodeset_array.inc. Only the discriminator comparators had moved, as in the runs above.
+- The kit's body resistance falls with the voltage across it and reaches zero where 1.304 |V| Efac is about 7, with Efac the model's length factor (0.25 /um for Xrz). Beyond that point the model means nothing, and further out ngspice reports sqrt errors. The zero lies at 27.9 V for the opamp's Xrz, 10.6 V for the buffer's Xrz and 645 V for Rin3. Within the 1.8 V supply, the opamp's Xrz reads at most 2 % low and the buffer's 10 % low, and the shaping resistors move by less than 0.01 %. Capacitive kicks on n3, n4 and nz are bounded by an opamp output's swing, so no node of the shaper can reach tens of volts, even with an output at a rail during a 60 fC pulse.
+
+The trouble came from the solver. From 9.65 us the step fell to tens of picoseconds, while the hit comparator of channel 2 fell at the end of its 20 fC charge at 7 us (9.667 us in the run below). One Newton iterate at that edge drove Xrz in the quiet channel 0 past that point, which no voltage within the supply reaches. The sqrt error fails the iteration instead of giving a value. The five errors carry the same value, so every retry from the same point ended in the same iterate, and the step shrank to nothing. The same deck with `.option klu` removed (Sparse 1.3), with the same draw, tolerances and step limits, ran to 30.5 us without a warning and read 0 misclassified (8,566 time points, 24 min 17 s beside other work). The KLU run stopped after 11 min 13 s. We did not look inside KLU.
+
+No fix is committed. The circuit is not the cause, and no sample fails on this commit. The compensation resistors are unchanged since 82bbd12, so the hazard remains with KLU. If a sample stops in the same way, it should be rerun without KLU before it is counted as a failed sample. The alternative is to take KLU out of the array deck, at about a fifth more run time.
+
 ## CI time
 
 The clean-clone `.ci/run` of commit b36a321, after the noise step, took 10 min 56 s on this machine's 8 cores with an empty HOME, 555 s of it for the channel's 44 rows and 57 s for its five faults. The runs of commits 2cf0bb6, df24a5c and 10072db took 9 min 40 s, 9 min 4 s and 8 min 31 s with the same figures. The new poly_tc bench adds two pulse and two noise runs, about 11 s of CPU a corner, and the gain and return rows over mismatch add 16 pulse runs. The array transients took 7 min 35 s, 7 min 14 s and 7 min 43 s at tt, slow and fast (ngspice's own analysis time). Before it, the clean-clone `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's 39 rows and 38 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit 82bbd12 took 10 min 23 s. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
