@@ -34,6 +34,9 @@ BISECTIONS = 10
 PREDICTED_SPAN = 0.3  # fC either side of a code's threshold predicted from the middle code's step
 NEIGHBOUR_SPAN = 0.5  # fC, bracket of a neighbouring code above or below a known one
 OVERLAP = 0.05  # fC, how far a neighbour's bracket reaches past the known threshold
+SWEEP_SPAN = 0.28  # fC above the last code's threshold, beyond which a step is not measured
+SWEEP_OVERLAP = 0.04
+SWEEP_BISECTIONS = 5
 NEIGHBOUR_BISECTIONS = 7
 
 # Hold bench
@@ -295,9 +298,9 @@ def sweep_script(vdd):
         lines += [f"alter vvth {vth}", *set_code(codes[0])]
         lines += bisect(*WIDE, BISECTIONS, f"{label}{codes[0]}")
         for code in codes[1:]:
-            lines += [f"let low = (lo + hi) / 2 - {OVERLAP}", f"let high = low + {NEIGHBOUR_SPAN} + {OVERLAP}",
+            lines += [f"let low = (lo + hi) / 2 - {SWEEP_OVERLAP}", f"let high = low + {SWEEP_SPAN + SWEEP_OVERLAP}",
                       *set_code(code)]
-            lines += bisect("low", "high", NEIGHBOUR_BISECTIONS, f"{label}{code}")
+            lines += bisect("low", "high", SWEEP_BISECTIONS, f"{label}{code}")
     lines += ["quit", ".endc", ".end"]
     return lines
 
@@ -377,8 +380,8 @@ def sweep_figures(results):
     for label, codes in (("high", range(MIDDLE, CODES)), ("low", range(MIDDLE + 1))):
         thresholds = [threshold(results, f"{label}{codes[0]}", *WIDE)]
         for code in codes[1:]:
-            low = thresholds[-1] - OVERLAP
-            thresholds.append(threshold(results, f"{label}{code}", low, low + NEIGHBOUR_SPAN + OVERLAP))
+            low = thresholds[-1] - SWEEP_OVERLAP
+            thresholds.append(threshold(results, f"{label}{code}", low, low + SWEEP_SPAN + SWEEP_OVERLAP))
         halves[label] = np.array(thresholds)
     steps = np.concatenate([np.diff(halves["low"]), np.diff(halves["high"])])
     return {

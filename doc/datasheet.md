@@ -148,7 +148,7 @@ array8 holds eight slices and eight discriminators on one bias cell, whose refer
 |---|---|---|
 | in0 to in7 | input | detector cathodes |
 | cal, test | input | test injection, shared by the eight channels |
-| vth | input | threshold setting, 1.2 V by design, sinks about 1.7 uA per channel at 1.2 V |
+| vth | input | threshold setting, 1.2 V by design, sinks about 2.5 uA per channel at 1.2 V |
 | out0 to out7 | output | shaped pulses, each drives 10 pF |
 | hit0 to hit7 | output | high while the output is past the threshold |
 | peak0 to peak7 | output | rises where the pulse turns |
@@ -156,19 +156,29 @@ array8 holds eight slices and eight discriminators on one bias cell, whose refer
 
 ### Discriminator
 
-The baseline is the output's resting level between pulses, not its average. A follower holds it on a 1.8 pF capacitor charged by a nA transconductor that slews at about 8 mV/us in both directions, so a pulse pulls it down by some 25 mV at most and it returns to the resting level before the next pulse. At 50 kHz of 60 fC the output average lies 40.4 mV below the resting level at tt (steady bench), while the follower sits 1.3 mV below it. The threshold is a step set by the current that vth drives through a 350 kohm kit resistor, mirrored into a 9.5 kohm resistor between the sources of the comparator pair, and the comparator's own trip point adds to it. The peak comparator sees the output through a 1 pF and 200 kohm differentiator and changes state where the slope turns, so a second pulse inside one time over threshold gives a second peak edge. Both outputs are full-swing CMOS levels.
+Each discriminator compares its channel's output with the output's own resting level, held by a baseline follower, less a threshold step set by vth and the channel's trim code. The follower charges a 1.8 pF capacitor from a nA transconductor at about 8 mV/us in both directions, so it settles on the resting level between pulses and not on the average (40 mV below the resting level at 50 kHz of 60 fC, steady bench). A hit starts a one-shot of about 7 us that opens a switch between the follower and the capacitor, so the baseline is held through the pulse and a small charge that follows a large one meets the same threshold. The one-shot ends a fixed time after the hit's start and is not restarted while hit stays high. The hit comparator has about 5 mV of hysteresis (five trim steps), which keeps a charge near threshold from giving more than one hit with the output's noise. The peak comparator sees the output through a 1 pF and 200 kohm differentiator and changes state where the slope turns, so a second pulse inside one time over threshold gives a second peak edge. Both outputs are full-swing CMOS levels.
+
+The threshold step is the vth current through a 245 kohm kit resistor, mirrored into a 9.5 kohm resistor between the sources of the comparator pair, plus a binary current DAC of 31 equal units that the trim code steers between the two sources. Code 16 is the middle, and a larger code gives a higher threshold. The trim pins are logic inputs, driven by the array logic's configuration register.
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
-| threshold at vth = 1.2 V | 2.15 | 2.23 | 2.28 | fC |
-| time walk, threshold to 60 fC | 319 | 268 | 220 | ns |
+| threshold at code 16, vth = 1.2 V | 2.13 | 2.00 | 1.87 | fC |
+| trim step at the trimmed code | 0.133 | 0.103 | 0.077 | fC |
+| TRIMROWS
+| hold length | 6.71 | 6.73 | 6.57 | us |
+| held level 5 us after 60 fC, against its level before | -0.57 | -0.51 | -0.52 | mV |
+| 3 fC 5 us after 60 fC | one hit, one peak | one hit, one peak | one hit, one peak | |
+| follower against the resting level, idle | -0.35 | -0.66 | -1.00 | mV |
+| follower against the resting level, after six 60 fC charges at 50 kHz | -0.50 | -0.84 | -1.32 | mV |
+| charge near threshold with 2 mV rms of noise, charges with two or more hit edges | 0 | 0 | 0 | |
+| time walk, 4 fC to 60 fC | 416 | 342 | 271 | ns |
 | pulse-pair resolving time, 20 fC | 1.4 | 1.2 | 1.0 | us |
-| follower against the resting level, idle | -0.35 | -0.66 | -0.99 | mV |
-| follower against the resting level, after six 60 fC charges at 50 kHz | -0.68 | -1.33 | -2.02 | mV |
 
-The figures are from the disc bench of the CI run (extracted core), whose first channel takes charges from near threshold to 60 fC and pairs of 20 fC 0.6 us to 2 us apart, and whose second channel runs 60 fC at 50 kHz. The pair resolving time is the smallest spacing from which every wider pair gave a second hit or a second peak. The threshold follows vth: 1.64 fC at 0.9 V, 2.31 fC at 1.2 V and 2.79 fC at 1.5 V at tt (`--at vth_design=...`, on the channel before the noise step, whose gain was 6 % lower). At the four crossings of the corner ranges (`make crossings`) the threshold stays within 2.17 fC to 2.28 fC and the resolving time within 1.0 us to 1.5 us. Over eight mismatch samples at tt the threshold spread from 1.79 fC to 3.48 fC (`make array-mismatch` on the channel before the noise step, not run again), and every sample still gave a hit for the bench's 4 fC charge.
+The threshold here is the smallest charge that gives a hit, from the trim bench, which drives the discriminator alone with the channel's own response and gain from a pulse run of the same corner (benches/trim.py). The trim range and monotonicity are from the trim_sweep bench, which steps every code, codes 0 to 16 at vth = vdd so that code 0 still trips on a positive charge. The hold figures are from the disc bench (whose second channel runs 60 fC at 50 kHz and then 3 fC 5 us after the last charge) and from the hold bench (charges stepped from 1.5 fC to 2.5 fC in 0.05 fC with seeded noise, and a start from an operating point with the hold node at vdd, after which the held level settles within 2 mV in 138 us to 156 us). Each figure is from `signoff sim signoff/channel.toml BENCH --corner tt,slow,fast` on this step's netlists with the extracted core.
 
-A charge near threshold that closely follows a large one on the same channel can be missed. In a trial of the array bench at slow with the first discriminator of the design notes, 4 fC arriving 5 us after 60 fC gave no hit, and the 60 fC event was accepted. At tt and fast both charges were seen and flagged. The follower's recovery from the large pulse is the likely cause, and it was not probed. With 10 us between them, 4 fC after 60 fC was seen at every corner (array bench of the CI run). The 5 us case was not run on the final discriminator.
+Over 30 fixed-seed mismatch samples at tt, the threshold at code 16 spreads UNTRIMMED. The trim search brings every sample within TRIMMED of 2.0 fC, with codes CODES, and in every sample a charge one step above the trimmed threshold gives a hit and one step below gives none (`signoff sim signoff/channel.toml trim --corner tt --samples 30`).
+
+A pile-up of two large charges within the hold is held only for the first one's 7 us. After that the follower tracks the second pulse at its slew rate, as before the hold, and recovers within a few microseconds.
 
 ### Pile-up logic
 
