@@ -36,7 +36,7 @@ Xsp fo hold base vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 Xrv vth nv vss sky130_fd_pr__res_xhigh_po_0p69 l=77  ; 245 kohm, 2.5 uA at 1.2 V
 Xnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; Vgs about 0.6 V
 Xhv hs1 nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; copies the vth current
-Xrh hs1 hs2 vss sky130_fd_pr__res_xhigh_po_0p69 l=3  ; 9.5 kohm, low, since it divides the pair gm that the load mismatch sees
+Xrh hs1 hs2 vss sky130_fd_pr__res_xhigh_po_2p85 l=13.2  ; 9.5 kohm, low, since it divides the pair gm that the load mismatch sees; a 3 um strip left the kit sqrt range in a transient iteration
 
 * HIT COMPARATOR
 Xh1 he1 in hs1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  ; as the opamp pair, fits the resting level at slow
