@@ -192,7 +192,7 @@ With the sine clock the slow and fast runs ended with "time reversal in Icarus S
 
 ### Near-threshold charge after a large one
 
-A trial scenario also put 4 fC 5 us after the second 60 fC charge on the 50 kHz channel. At slow that charge gave no hit, so the 60 fC event was accepted and the 4 fC event was lost (2 misclassified). At tt and fast both were seen and flagged. The follower recovers from a 60 fC pulse at about 8 mV/us, and the trial did not probe it. The committed scenario keeps the cases of the array row, and the datasheet states this limit.
+A trial scenario also put 4 fC 5 us after the second 60 fC charge on the 50 kHz channel. At slow that charge gave no hit, so the 60 fC event was accepted and the 4 fC event was lost (2 misclassified). At tt and fast both were seen and flagged. The follower recovers from a 60 fC pulse at about 8 mV/us, and the trial did not probe it. The committed scenario keeps the cases of the array row, and the datasheet states this limit. The held baseline of the next step removes the cause, and 3 fC 5 us after 60 fC is now a row at every corner (disc bench) and a case of the array scenario.
 
 ### Discriminator offset over mismatch
 
@@ -212,6 +212,72 @@ The sample 4 failure is a convergence failure of ngspice in one mismatch draw, a
 ### A 3 us pair inside one time over threshold
 
 With attempt 2 the slow corner read 1 misclassified on channel 1. At slow a 20 fC pulse stays over the lower threshold for more than 3 us, so the second charge of the 3 us pair fell inside the first one's time over threshold. The logic saw one event with two peaks and flagged it once, where the scenario expected two flags. Both charges were flagged as piled up, which is the rule, so the second charge of that pair is now marked `same` in the scenario, which takes one flag or two. Run again on the saved records, the post script read 0 at slow and fast for attempt 2 and at tt for the CI run before it.
+
+## Held baseline, threshold trim and configuration register
+
+The discriminator now holds its baseline for a fixed time after each hit, has a few millivolts of hysteresis on its hit comparator and takes a five-bit threshold trim from a configuration register in the array logic.
+
+### Hold
+
+- A hit's rising edge sets a latch (hold) that opens a transmission gate between the follower's output (fo) and the hold capacitor (base). The follower's loop closes through fo, so during the hold the follower keeps following the input on fo alone. When the gate closes again, fo and base differ only by what is left of the pulse, which is back within about 1 mV 7 us after a 60 fC charge (return row).
+- A 0.65 pF capacitor charged at about 65 nA from the PMOS reference times the hold. At the trip of its first inverter the latch resets, and a weak PMOS pulls the timer to vdd, so it stays done until hit falls and the timer is emptied. A hold therefore lasts one timer period whatever hit does, and a hit that stays high never restarts it, so the hold can neither lock nor be extended by a pile-up.
+- The hold lasts 6.73 us, 6.71 us and 6.57 us at tt, slow and fast (hold bench), against 7 us of the logic's window. The current and the capacitor come from the MOS-only reference and one MIM, and the trip level follows vdd, so the length moves by 2 % over the corners.
+- Why it is safe at 50 kHz of 60 fC: a hold of at most 7 us leaves 13 us of tracking in every 20 us period, and a charge 5 us after a large one still finds the baseline held. The disc bench's follower after six 60 fC charges at 50 kHz reads -0.50 mV, -0.84 mV and -1.32 mV at slow, tt and fast (disc_baseline row, 5 mV).
+- After a hold the follower tracks again at its old slew of about 8 mV/us, so a baseline that has really moved is still followed.
+
+| figure | slow | tt | fast | bench |
+|---|---|---|---|---|
+| held level 5 us after the last 60 fC charge of the 50 kHz train, against its level before that charge | -0.57 mV | -0.51 mV | -0.52 mV | disc |
+| 3 fC 5 us after 60 fC, charges without exactly one hit and one peak | 0 | 0 | 0 | disc |
+| hold length | 6.71 us | 6.73 us | 6.57 us | hold |
+| charges from 1.5 fC to 2.5 fC in 0.05 fC steps with 2 mV rms of noise, charges with more than one hit edge | 0 | 0 | 0 | hold |
+| held level 200 us after an operating point with the hold node at vdd | -0.35 mV | -0.66 mV | -1.00 mV | hold |
+| time for that held level to settle within 2 mV | 138 us | 156 us | 142 us | hold |
+
+The figures are from `signoff sim signoff/channel.toml disc --corner tt,slow,fast` and `signoff sim signoff/channel.toml hold --corner tt,slow,fast` on this step's netlists with the extracted core.
+
+### Hysteresis and trim
+
+- The threshold step is still the vth current mirrored into the 9.5 kohm resistor between the sources of the hit pair (now 245 kohm on vth, 2.5 uA at 1.2 V). Beside it, 31 equal PMOS units of 75 nA from the reference form a binary current DAC. Each bit's units are steered by two NMOS switches into one source or the other, so a code moves the threshold and never the pair's common current, and the tails were widened to return the 2.7 uA that the DAC and hysteresis add.
+- Five more units are steered by hit itself, so the threshold drops by five code steps (about 0.5 fC, 5 mV) while hit is high. With 2 mV rms of noise on the output, no stepped charge gave a second hit edge (hold bench).
+- The trim pins enter through the disc's own inverters, so a bridge or the register drives a gate.
+
+### Trim search
+
+The trim bench (benches/trim.py, one ngspice run a sample with the codes stepped inside it) first runs the pulse deck on the same cells, takes the channel's gain and its response per fC, and then drives the disc alone with that shape through 100 ohm into 10 pF. A trial puts one charge on the drive and looks for a hit. The threshold is found by bisection in charge, so no slow ramp is involved. The search takes the middle code's threshold, the next code's, and from their step the code nearest the 2.0 fC target. It then measures that code and its neighbour on the target's side, keeps the nearer, and checks pulses one step above and below it.
+
+| figure | slow | tt | fast |
+|---|---|---|---|
+| gain in the same run | 9.13 mV/fC | 10.20 mV/fC | 10.99 mV/fC |
+| threshold at the middle code | 2.13 fC | 2.00 fC | 1.87 fC |
+| step at the chosen code | 0.133 fC | 0.103 fC | 0.077 fC |
+
+These are from `signoff sim signoff/channel.toml trim --corner tt,slow,fast --samples 0`. Over 30 fixed-seed samples at tt (`--samples 30`, 6 min 42 s with six jobs, 74 s of CPU a sample) the threshold at the middle code spread from 1.58 fC to 2.75 fC (mean 2.05 fC, sigma 0.29 fC), the search chose codes 8 to 20, every trimmed threshold lay within -0.044 fC to +0.049 fC of the target, and every step check passed.
+
+Sizing of the range:
+
+| attempt | unit | step at tt | range below and above code 16 at tt | result |
+|---|---|---|---|---|
+| 1 | 1/8 um, fingered weights | 0.27 fC | 4.3 fC, 2.3 fC | step too coarse, and the fingered weights were off (next section) |
+| 2 | 0.42/10 um single units | 0.158 fC | about 2.5 fC either side | the largest step at tt read 0.201 fC at low codes, and the lowest codes at slow could not be swept |
+| 3 | 0.42/16 um single units | 0.103 fC | 1.56 fC, 1.47 fC | kept. The 30 samples' sigma of 0.29 fC gives four sigma of 1.16 fC, inside the range |
+
+### Failures and fixes
+
+- Cutting the follower's tail current did not hold the baseline. The nA mirror's gate charge kept draining into the hold node, which still fell 18 mV during a 60 fC pulse. The hold became the gate between fo and base described above.
+- The hold latch's first reset was a runt. The timer was cleared as soon as hold fell, so done dropped before the latch had flipped, and hold bounced. The timer is now cleared from the latch's far side (holdx), so the latch has flipped before done falls.
+- The kit's bins at these lengths do not scale a wider or many-fingered device by its width (a 4/8 um PMOS of four fingers fails the model check, and 8/8 um of eight fingers gives 60 % of eight units), and PMOS devices about 1 um wide and 6 um or longer fail the model check at ss (Pclm < 0). signoff's runs set ng_nomodcheck, so only make nodeset showed it. The DAC and hysteresis units are single 0.42/16 um devices, and the timer source is 0.42/18 um, which pass the check at every corner.
+- The threshold resistor of the hit pair was a 0.69/3 um strip. In two of 30 samples a transient iteration took its body past the kit model's sqrt, which voids the run. It is now a 2.85/13.2 um strip of the same 9.5 kohm, and all 30 samples ran clean.
+- The first search was a successive approximation from code 0. Its trial at code 8 at slow found a false operating point (base at 0.23 V), because at the lowest codes the threshold lies inside the hysteresis, so the comparator has a second state at rest. The search now starts from the middle code and its step, and visits only codes near the answer.
+- The trim decks reused the disc bench's guesses, which hold the trim inverters at the middle code, and other codes' operating points went through sqrt errors. The guesses of the trim inverters and DAC nodes are left out.
+- The first hold bench left the trim pins at code 0, so hit stayed high. The decks now set the middle code.
+
+### Planted faults
+
+| fault | slip | row it fails |
+|---|---|---|
+| hold_switch_one_phase | both devices of the hold switch on holdb, so the switch never opens | disc_hold_shift |
+| config_shift_reversed | the configuration chain shifts toward bit 0 | logic_bench |
 
 ## Peaking time
 
