@@ -162,21 +162,22 @@ The threshold step is the vth current through a 245 kohm kit resistor, mirrored 
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
-| threshold at code 16, vth = 1.2 V | 2.13 | 2.00 | 1.87 | fC |
-| trim step at the trimmed code | 0.133 | 0.103 | 0.077 | fC |
-| TRIMROWS
+| threshold at code 16, vth = 1.2 V | 2.13 | 2.01 | 1.88 | fC |
+| trim range below and above code 16 | 2.15, 1.92 | 1.57, 1.48 | 1.17, 1.11 | fC |
+| largest step between neighbouring codes | 0.155 | 0.105 | 0.075 | fC |
+| codes whose threshold is not above the code below | 0 | 0 | 0 | |
 | hold length | 6.71 | 6.73 | 6.57 | us |
-| held level 5 us after 60 fC, against its level before | -0.57 | -0.51 | -0.52 | mV |
+| held level 5 us after 60 fC, against its level before | -0.58 | -0.53 | -0.54 | mV |
 | 3 fC 5 us after 60 fC | one hit, one peak | one hit, one peak | one hit, one peak | |
 | follower against the resting level, idle | -0.35 | -0.66 | -1.00 | mV |
 | follower against the resting level, after six 60 fC charges at 50 kHz | -0.50 | -0.84 | -1.32 | mV |
 | charge near threshold with 2 mV rms of noise, charges with two or more hit edges | 0 | 0 | 0 | |
-| time walk, 4 fC to 60 fC | 416 | 342 | 271 | ns |
+| time walk, 4 fC to 60 fC | 428 | 347 | 276 | ns |
 | pulse-pair resolving time, 20 fC | 1.4 | 1.2 | 1.0 | us |
 
 The threshold here is the smallest charge that gives a hit, from the trim bench, which drives the discriminator alone with the channel's own response and gain from a pulse run of the same corner (benches/trim.py). The trim range and monotonicity are from the trim_sweep bench, which steps every code, codes 0 to 16 at vth = vdd so that code 0 still trips on a positive charge. The hold figures are from the disc bench (whose second channel runs 60 fC at 50 kHz and then 3 fC 5 us after the last charge) and from the hold bench (charges stepped from 1.5 fC to 2.5 fC in 0.05 fC with seeded noise, and a start from an operating point with the hold node at vdd, after which the held level settles within 2 mV in 138 us to 156 us). Each figure is from `signoff sim signoff/channel.toml BENCH --corner tt,slow,fast` on this step's netlists with the extracted core.
 
-Over 30 fixed-seed mismatch samples at tt, the threshold at code 16 spreads UNTRIMMED. The trim search brings every sample within TRIMMED of 2.0 fC, with codes CODES, and in every sample a charge one step above the trimmed threshold gives a hit and one step below gives none (`signoff sim signoff/channel.toml trim --corner tt --samples 30`).
+Over 30 fixed-seed mismatch samples at tt, the threshold at code 16 spreads from 1.58 fC to 2.75 fC (mean 2.05 fC, sigma 0.29 fC, so four sigma is 1.16 fC, inside the range at tt). The range in fC shrinks with the gain at fast, where four sigma scaled by the gain (about 1.08 fC) still fits. The trim search brings every sample within -0.044 fC to +0.049 fC of 2.0 fC, with codes 8 to 20, and in every sample a charge one step above the trimmed threshold gives a hit and one step below gives none (`signoff sim signoff/channel.toml trim --corner tt --samples 30`).
 
 A pile-up of two large charges within the hold is held only for the first one's 7 us. After that the follower tracks the second pulse at its slew rate, as before the hold, and recovers within a few microseconds.
 

@@ -222,19 +222,19 @@ The discriminator now holds its baseline for a fixed time after each hit, has a 
 - A hit's rising edge sets a latch (hold) that opens a transmission gate between the follower's output (fo) and the hold capacitor (base). The follower's loop closes through fo, so during the hold the follower keeps following the input on fo alone. When the gate closes again, fo and base differ only by what is left of the pulse, which is back within about 1 mV 7 us after a 60 fC charge (return row).
 - A 0.65 pF capacitor charged at about 65 nA from the PMOS reference times the hold. At the trip of its first inverter the latch resets, and a weak PMOS pulls the timer to vdd, so it stays done until hit falls and the timer is emptied. A hold therefore lasts one timer period whatever hit does, and a hit that stays high never restarts it, so the hold can neither lock nor be extended by a pile-up.
 - The hold lasts 6.73 us, 6.71 us and 6.57 us at tt, slow and fast (hold bench), against 7 us of the logic's window. The current and the capacitor come from the MOS-only reference and one MIM, and the trip level follows vdd, so the length moves by 2 % over the corners.
-- Why it is safe at 50 kHz of 60 fC: a hold of at most 7 us leaves 13 us of tracking in every 20 us period, and a charge 5 us after a large one still finds the baseline held. The disc bench's follower after six 60 fC charges at 50 kHz reads -0.50 mV, -0.84 mV and -1.32 mV at slow, tt and fast (disc_baseline row, 5 mV).
+- Why it is safe at 50 kHz of 60 fC: a hold of at most 7 us leaves 13 us of tracking in every 20 us period, and a charge 5 us after a large one still finds the baseline held. The disc bench's follower after six 60 fC charges at 50 kHz reads -0.50 mV, -0.84 mV and -1.33 mV at slow, tt and fast (disc_baseline row, 5 mV).
 - After a hold the follower tracks again at its old slew of about 8 mV/us, so a baseline that has really moved is still followed.
 
 | figure | slow | tt | fast | bench |
 |---|---|---|---|---|
-| held level 5 us after the last 60 fC charge of the 50 kHz train, against its level before that charge | -0.57 mV | -0.51 mV | -0.52 mV | disc |
+| held level 5 us after the last 60 fC charge of the 50 kHz train, against its level before that charge | -0.58 mV | -0.53 mV | -0.54 mV | disc |
 | 3 fC 5 us after 60 fC, charges without exactly one hit and one peak | 0 | 0 | 0 | disc |
 | hold length | 6.71 us | 6.73 us | 6.57 us | hold |
 | charges from 1.5 fC to 2.5 fC in 0.05 fC steps with 2 mV rms of noise, charges with more than one hit edge | 0 | 0 | 0 | hold |
 | held level 200 us after an operating point with the hold node at vdd | -0.35 mV | -0.66 mV | -1.00 mV | hold |
 | time for that held level to settle within 2 mV | 138 us | 156 us | 142 us | hold |
 
-The figures are from `signoff sim signoff/channel.toml disc --corner tt,slow,fast` and `signoff sim signoff/channel.toml hold --corner tt,slow,fast` on this step's netlists with the extracted core.
+The figures are from `signoff sim signoff/channel.toml disc hold trim_sweep --corner tt,slow,fast` on this step's netlists with the extracted core (8 min 11 s with six jobs). In the same run the trim sweep read a largest step of 0.155 fC, 0.105 fC and 0.075 fC at slow, tt and fast, every code above the one below, and a range of 1.57 fC below and 1.48 fC above code 16 at tt.
 
 ### Hysteresis and trim
 
@@ -252,7 +252,7 @@ The trim bench (benches/trim.py, one ngspice run a sample with the codes stepped
 | threshold at the middle code | 2.13 fC | 2.00 fC | 1.87 fC |
 | step at the chosen code | 0.133 fC | 0.103 fC | 0.077 fC |
 
-These are from `signoff sim signoff/channel.toml trim --corner tt,slow,fast --samples 0`. Over 30 fixed-seed samples at tt (`--samples 30`, 6 min 42 s with six jobs, 74 s of CPU a sample) the threshold at the middle code spread from 1.58 fC to 2.75 fC (mean 2.05 fC, sigma 0.29 fC), the search chose codes 8 to 20, every trimmed threshold lay within -0.044 fC to +0.049 fC of the target, and every step check passed.
+These are from `signoff sim signoff/channel.toml trim --corner tt,slow,fast --samples 0`, run before the threshold resistor became a 2.85 um strip (below), which moved the middle code's threshold by under 0.01 fC in the sweep. Over 30 fixed-seed samples at tt (`--samples 30`, 6 min 42 s with six jobs, 74 s of CPU a sample) the threshold at the middle code spread from 1.58 fC to 2.75 fC (mean 2.05 fC, sigma 0.29 fC), the search chose codes 8 to 20, every trimmed threshold lay within -0.044 fC to +0.049 fC of the target, and every step check passed.
 
 Sizing of the range:
 
