@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := pulse linearity noise testmode power function stability startup rate steady barestep supply margins chargeloss biaslaw model disc array
 CORNER ?= tt
 
-.PHONY: all table test pytest signoff layout extracted cosim nodeset crossings array-mismatch noise-breakdown plots deps logic flow clean
+.PHONY: all table test pytest signoff layout extracted cosim nodeset trim-load crossings array-mismatch noise-breakdown plots deps logic flow clean
 
 all: table
 
@@ -55,6 +55,10 @@ test: pytest signoff
 nodeset:
 	$(PYTHON) benches/make_nodeset.py
 
+# Serial load of the array bench's trim codes, after a change of benches/array_trims.csv
+trim-load:
+	$(PYTHON) benches/make_trim_load.py
+
 # Shortest benches at the crossings of the corner ranges and the poly coefficient case, outside CI
 CROSSINGS := cold_high_supply,hot_low_supply,ss_low_passives,ff_high_passives
 JOBS ?= 2
@@ -68,9 +72,11 @@ crossings: deps extracted
 	  --out build/poly_tc || status=1; \
 	exit $$status
 
-# The array and the discriminator over eight mismatch samples at tt, outside CI
+# The discriminator and the array, untrimmed and with a trim search in each sample, over eight
+# mismatch samples at tt, outside CI
 array-mismatch: deps extracted cosim
-	signoff sim benches/array_mismatch.toml disc array --corner tt --samples 8 -j $(JOBS) --out build/array_mismatch
+	signoff sim benches/array_mismatch.toml disc array array_trimmed --corner tt --samples 8 -j $(JOBS) \
+	  --out build/array_mismatch
 
 # Each source's share of the output noise at three corners, outside CI
 noise-breakdown: deps extracted

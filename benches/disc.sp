@@ -20,10 +20,9 @@ Vvth vthsrc 0 {vth_design}
 Rvth vthsrc vth 1k
 
 * TRIM PINS
-* The middle code, 16, on both discriminators.
-Vtrim4 trimsrc4 0 {vdd}
+* Word 0, the middle code, on both discriminators.
 Vtrim0 trimsrc0 0 0
-Rtrim4 trimsrc4 trim4 1k
+Rtrim4 trimsrc0 trim4 1k
 Rtrim3 trimsrc0 trim3 1k
 Rtrim2 trimsrc0 trim2 1k
 Rtrim1 trimsrc0 trim1 1k

@@ -19,6 +19,9 @@ CHARGE_TIME_TOLERANCE = 50e-9
 CHARGE_TOLERANCE = 0.05
 FLAGS = ("accept", "pileup")
 CLOCK_PERIOD = 100e-9  # of the logic in the array bench
+TRIM_BITS = 5
+TRIM_MARGIN = 0.2  # of the supply, within which a trim pin must lie of its rail
+TRIM_MIDDLE = 16
 
 Event = namedtuple("Event", "flag first last charges", defaults=(1,))
 Output = namedtuple("Output", "flag time")
@@ -320,12 +323,62 @@ def misclassified(events, outputs):
     return int(cost[-1, -1])
 
 
-def measure_array(directory, truth_path):
+def read_trims(path):
+    """Trim code of each channel, by channel number, from a channel,code table."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing file {path}")
+    codes = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["channel", "code"]:
+            raise MeasureError(f"{path}: header must be channel,code")
+        for number, row in enumerate(reader, start=2):
+            try:
+                channel, code = int(row["channel"]), int(row["code"])
+            except (TypeError, ValueError):
+                raise MeasureError(f"{path}:{number}: unparsable row") from None
+            if not 0 <= channel < CHANNELS or not 0 <= code < 2 ** TRIM_BITS or channel in codes:
+                raise MeasureError(f"{path}:{number}: bad row")
+            codes[channel] = code
+    if len(codes) != CHANNELS:
+        raise MeasureError(f"{path}: {len(codes)} channels, need {CHANNELS}")
+    return [codes[channel] for channel in range(CHANNELS)]
+
+
+def trim_pin_errors(pins, codes, vdd):
+    """Trim bits whose pin at the last time point is not within TRIM_MARGIN of the rail of its code.
+
+    The pins carry the code less 16 in two's complement, the code's top bit inverted.
+    """
+    errors = 0
+    for channel, code in enumerate(codes):
+        for bit in range(TRIM_BITS):
+            volts = float(pins[f"trim{channel}_{bit}"][-1])
+            rail = vdd if (code ^ TRIM_MIDDLE) >> bit & 1 else 0.0
+            errors += abs(volts - rail) > TRIM_MARGIN * vdd
+    return errors
+
+
+def after_start(data, start):
+    """The record from start on, with its time counted from start."""
+    keep = data["time"] >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the record ends before its scenario starts at {start * 1e6:g} us")
+    trimmed = {name: values[keep] for name, values in data.items()}
+    trimmed["time"] = trimmed["time"] - start
+    return trimmed
+
+
+def measure_array(directory, truth_path, trims_path, start=0.0):
     level = supply_level()
+    vdd = level / LOGIC_LEVEL
     names = [f"{kind}{channel}" for kind in ("iin", "accept", "pileup") for channel in range(CHANNELS)]
-    data = load(directory, "array.txt", *names)
+    data = after_start(load(directory, "array.txt", *names), start)
     time = data["time"]
     truth = read_truth(truth_path)
+    pins = load(directory, "array_trims.txt",
+                *[f"trim{channel}_{bit}" for channel in range(CHANNELS) for bit in range(TRIM_BITS)])
+    codes = read_trims(trims_path)
 
     total, events_count, outputs_count, accepted = 0, 0, 0, 0
     figures = {}
@@ -342,13 +395,17 @@ def measure_array(directory, truth_path):
     if events_count == 0:
         raise MeasureError("the scenario has no events")
     return {"misclassified": total, "events": events_count, "outputs": outputs_count,
-            "accepted": accepted, **figures}
+            "accepted": accepted, "trim_load_errors": trim_pin_errors(pins, codes, vdd),
+            **figures}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Discriminator and array figures from wrdata files.")
     parser.add_argument("bench", choices=["disc", "array"])
     parser.add_argument("--truth", help="scenario table of the array bench (CSV)")
+    parser.add_argument("--trims", help="trim codes that the array bench loads (CSV)")
+    parser.add_argument("--start", type=float, default=0.0,
+                        help="time in us at which the array bench's scenario starts")
     arguments = parser.parse_args(argv)
 
     try:
@@ -358,9 +415,10 @@ def main(argv=None):
         if arguments.bench == "disc":
             figures = measure_disc(directory)
         else:
-            if not arguments.truth:
-                raise MeasureError("array needs --truth")
-            figures = measure_array(directory, arguments.truth)
+            if not arguments.truth or not arguments.trims:
+                raise MeasureError("array needs --truth and --trims")
+            figures = measure_array(directory, arguments.truth, arguments.trims,
+                                    arguments.start * 1e-6)
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise MeasureError(f"{name} is not finite")

@@ -158,7 +158,7 @@ Xtap0 ib_csa0 ib_pz0 ib_int1_0 ib_int2_0 ib_buf0 vbp vdd bias_tap
 Xtapd0 ib_disc0 vdd vdd vdd vdd vbp vdd bias_tap
 Xslice0 in0 cal test out0 ib_csa0 ib_pz0 ib_int1_0 ib_int2_0 ib_buf0 vdd vddp vss slice
 Cload out0 vss 10p
-Xdisc0 out0 hit0 peak0 vth vdd vss vss vss vss ib_disc0 vdd vss disc
+Xdisc0 out0 hit0 peak0 vth vss vss vss vss vss ib_disc0 vdd vss disc
 .control
 op
 print all > nodes.txt

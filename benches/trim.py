@@ -195,7 +195,7 @@ def disc_deck(settings, rest, vth, code=MIDDLE, noise=False, powerup=False):
         f"Cload out vss {LOAD_FARADS:g}",
         "",
         "* TRIM PINS",
-        *[f"Vtrim{b} trimsrc{b} 0 {vdd if code >> b & 1 else 0}" for b in range(BITS)],
+        *[f"Vtrim{b} trimsrc{b} 0 {vdd if word(code) >> b & 1 else 0}" for b in range(BITS)],
         *[f"Rtrim{b} trimsrc{b} trim{b} 1k" for b in range(BITS)],
         "",
         "Xdisc out hit peak vth trim4 trim3 trim2 trim1 trim0 ib_disc vdd vss disc",
@@ -217,15 +217,22 @@ def control_start(vdd, names):
     return lines
 
 
+def word(code):
+    """The trim pins' two's complement word of a code counted from 0, middle at 16."""
+    return code ^ MIDDLE
+
+
 def set_code(code):
-    return [f"alter vtrim{b} {'vhigh' if code >> b & 1 else 0}" for b in range(BITS)]
+    return [f"alter vtrim{b} {'vhigh' if word(code) >> b & 1 else 0}" for b in range(BITS)]
 
 
 def set_code_vector(name):
-    """Trim pins from the code held in vector name."""
+    """Trim pins from the code held in vector name, its top bit inverted into the word."""
     lines = []
     for b in range(BITS):
         lines.append(f"let bit = floor({name} / {2 ** b}) - 2 * floor({name} / {2 ** (b + 1)})")
+        if 2 ** b == MIDDLE:
+            lines.append("let bit = 1 - bit")
         lines.append("let level = bit * vhigh")
         lines.append(f"alter vtrim{b} level")
     return lines

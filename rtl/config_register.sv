@@ -14,8 +14,8 @@ module config_register #(
 );
 
   localparam int LENGTH = MODE_BITS + CHANNELS * TRIM_BITS;
-  localparam logic [TRIM_BITS-1:0] TRIM_MIDDLE = TRIM_BITS'(1) << (TRIM_BITS - 1);
-  localparam logic [LENGTH-1:0] RESET_VALUE = {MODE_BITS'(0), {CHANNELS{TRIM_MIDDLE}}};
+  // Trim words are two's complement, so zero is the discriminators' middle code.
+  localparam logic [LENGTH-1:0] RESET_VALUE = '0;
 
   logic [LENGTH-1:0] chain;     // mode on top, channel 0 at the bottom
   logic [LENGTH-1:0] active;

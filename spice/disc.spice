@@ -111,7 +111,9 @@ Xa4p ta4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 * TRIM DAC
 * Binary-weighted sources from the PMOS reference, each steered into one side of the
 * threshold resistor, so the code moves the threshold and never the pair's common current.
-* A set bit feeds hs2 and raises the threshold. Every weight is made of single 0.42/16 um
+* The trim word is two's complement, -16 to +15, so all pins low is the middle code and
+* the MSB's sources feed hs2 while trim4 is low. Otherwise a set bit feeds hs2 and raises
+* the threshold. Every weight is made of single 0.42/16 um
 * units, because the kit's bins at this length neither scale a wider or many-fingered
 * device by its width nor, for widths near 1 um, pass the model check at ss.
 Xd0 dk0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 75 nA at tt
@@ -153,8 +155,8 @@ Xd4m dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 
 Xd4n dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xd4o dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xd4p dk4 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xu4 dk4 ta4 hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xl4 dk4 tb4 hs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xu4 dk4 tb4 hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xl4 dk4 ta4 hs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * HYSTERESIS
 * Five units leave hs2 for hs1 while hit is high, which lowers the trip by five code steps.

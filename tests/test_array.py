@@ -13,6 +13,7 @@ import events  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 TRUTH = CASES / "array_truth.csv"
+TRIMS = CASES / "array_trims.csv"
 
 
 @pytest.fixture
@@ -20,9 +21,10 @@ def supply(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
 
-def array_case(tmp_path, name):
+def array_case(tmp_path, name, trims="good"):
     shutil.copy(CASES / f"array_{name}.txt", tmp_path / "array.txt")
-    return events.measure_array(str(tmp_path), str(TRUTH))
+    shutil.copy(CASES / f"array_trims_{trims}.txt", tmp_path / "array_trims.txt")
+    return events.measure_array(str(tmp_path), str(TRUTH), str(TRIMS))
 
 
 # LOGIC EDGES
@@ -76,16 +78,101 @@ def test_array_garbled_file_fails(tmp_path, supply):
 
 
 def test_array_missing_file_fails(tmp_path, supply):
+    shutil.copy(CASES / "array_trims_good.txt", tmp_path / "array_trims.txt")
     with pytest.raises(MeasureError):
-        events.measure_array(str(tmp_path), str(TRUTH))
+        events.measure_array(str(tmp_path), str(TRUTH), str(TRIMS))
 
 
 def test_array_charges_must_match_the_scenario(tmp_path, supply):
     truth = TRUTH.read_text().replace("0,2,10,accept", "0,3,10,accept")
     (tmp_path / "truth.csv").write_text(truth)
     shutil.copy(CASES / "array_good.txt", tmp_path / "array.txt")
+    shutil.copy(CASES / "array_trims_good.txt", tmp_path / "array_trims.txt")
     with pytest.raises(MeasureError):
-        events.measure_array(str(tmp_path), str(tmp_path / "truth.csv"))
+        events.measure_array(str(tmp_path), str(tmp_path / "truth.csv"), str(TRIMS))
+
+
+def shifted_record(tmp_path, start):
+    """array_good.txt moved later by start, with a flag on channel 0 before it."""
+    lines = (CASES / "array_good.txt").read_text().splitlines()
+    names = lines[0].split()
+    rows = [[float(field) for field in line.split()] for line in lines[1:]]
+    accept0 = names.index("accept0")
+    early = []
+    for time, level in ((0.0, 0.0), (1.0e-6, 0.0), (1.001e-6, 1.8), (1.1e-6, 1.8), (1.101e-6, 0.0)):
+        row = [0.0] * len(names)
+        row[0], row[accept0] = time, level
+        early.append(row)
+    moved = [[row[0] + start] + row[1:] for row in rows]
+    with open(tmp_path / "array.txt", "w") as handle:
+        handle.write(lines[0] + "\n")
+        for row in early + moved:
+            handle.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    shutil.copy(CASES / "array_trims_good.txt", tmp_path / "array_trims.txt")
+
+
+def test_array_scenario_after_start(tmp_path, supply):
+    shifted_record(tmp_path, 5e-6)
+    figures = events.measure_array(str(tmp_path), str(TRUTH), str(TRIMS), start=5e-6)
+    assert figures["misclassified"] == 0
+    assert figures["outputs"] == 9
+
+
+def test_array_start_left_out_fails(tmp_path, supply):
+    shifted_record(tmp_path, 5e-6)
+    with pytest.raises(MeasureError):
+        events.measure_array(str(tmp_path), str(TRUTH), str(TRIMS))
+
+
+# TRIM LOAD
+
+def test_trim_load_known_answer(tmp_path, supply):
+    assert array_case(tmp_path, "good")["trim_load_errors"] == 0
+    assert array_case(tmp_path, "good", trims="wrong")["trim_load_errors"] == 3
+
+
+def test_trim_load_garbled_file_fails(tmp_path, supply):
+    with pytest.raises(MeasureError):
+        array_case(tmp_path, "good", trims="garbled")
+
+
+def test_trim_load_missing_file_fails(tmp_path, supply):
+    shutil.copy(CASES / "array_good.txt", tmp_path / "array.txt")
+    with pytest.raises(MeasureError):
+        events.measure_array(str(tmp_path), str(TRUTH), str(TRIMS))
+
+
+def test_trim_load_missing_pin_fails(tmp_path, supply):
+    lines = (CASES / "array_trims_good.txt").read_text().splitlines()
+    names, values = lines[0].split(), lines[1].split()
+    index = names.index("trim5_2")
+    del names[index], values[index]
+    (tmp_path / "array_trims.txt").write_text(" ".join(names) + "\n" + " ".join(values) + "\n")
+    shutil.copy(CASES / "array_good.txt", tmp_path / "array.txt")
+    with pytest.raises(MeasureError):
+        events.measure_array(str(tmp_path), str(TRUTH), str(TRIMS))
+
+
+def test_trim_table_reads_codes_by_channel(tmp_path):
+    (tmp_path / "trims.csv").write_text("channel,code\n" + "".join(f"{7 - c},{c}\n" for c in range(8)))
+    assert events.read_trims(str(tmp_path / "trims.csv")) == [7, 6, 5, 4, 3, 2, 1, 0]
+
+
+@pytest.mark.parametrize("rows", [
+    "".join(f"{c},16\n" for c in range(7)),
+    "".join(f"{c},16\n" for c in range(8)) + "3,16\n",
+    "".join(f"{c},{32 if c == 4 else 16}\n" for c in range(8)),
+    "".join(f"{c},sixteen\n" for c in range(8)),
+])
+def test_trim_table_rejects_bad_rows(tmp_path, rows):
+    (tmp_path / "trims.csv").write_text("channel,code\n" + rows)
+    with pytest.raises(MeasureError):
+        events.read_trims(str(tmp_path / "trims.csv"))
+
+
+def test_trim_table_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        events.read_trims(str(tmp_path / "trims.csv"))
 
 
 def test_flag_held_two_cycles_counts_twice():

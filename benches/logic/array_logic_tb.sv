@@ -8,7 +8,7 @@ module array_logic_tb;
   localparam int  LENGTH    = MODE_BITS + CHANNELS * TRIM_BITS;
   localparam real PERIOD    = 100.0;   // ns, 10 MHz
   localparam real DRIVE     = 7.0;     // ns, tester delay after the falling edge
-  localparam logic [LENGTH-1:0] RESET_WORD = {8'd0, {CHANNELS{5'b10000}}};
+  localparam logic [LENGTH-1:0] RESET_WORD = '0;
 
   logic                          clk = 1'b0;
   logic                          rst_n = 1'b0;

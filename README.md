@@ -12,7 +12,7 @@ drumlin-charge is the readout channel of one pixel of a semiconductor-scintillat
  (cal, test)   bias: MOS-only beta multiplier with start-up, 10 uA to each block
 ```
 
-An eight-channel array (spice/array8.spice) puts eight of these channels on one bias cell, each with a discriminator that compares the output with its own resting level and senses a second peak, and a pile-up logic in SystemVerilog (rtl/pileup.sv) flags every event whose leading edge lies within 7 us of another on the same channel, or whose time over threshold holds two peaks. A Python model (model/) gives the ENC from its white-series, flicker and parallel terms with gain and nonlinearity, fitted to block simulations at each corner.
+An eight-channel array (spice/array8.spice) puts eight of these channels on one bias cell, each with a discriminator that compares the output with its own resting level, held through each pulse, less a threshold trimmed per channel, and that senses a second peak. The array logic in SystemVerilog (rtl/array_logic.sv) holds the pile-up logic (rtl/pileup.sv), which flags every event whose leading edge lies within 7 us of another on the same channel or whose time over threshold holds two peaks, and a configuration register (rtl/config_register.sv), which loads the eight five-bit trim words and a spare mode byte through a serial port on the logic's clock. A Python model (model/) gives the ENC from its white-series, flicker and parallel terms with gain and nonlinearity, fitted to block simulations at each corner.
 
 The N-fold technique follows *Low-Power Amplifier for Readout Interface of Semiconductor Scintillator* (Yun, Stanacevic and Luryi), Section III.A: five copies of Cf1 and Mf1 carry five times the CSA's feedback current into the second charge stage, so the nonlinear discharge of Mf1 cancels at any signal size. The input device is sized by the weak-inversion optimization of its Section II.B.
 
@@ -104,7 +104,7 @@ Every part of the specification is built, and signoff/pending is empty. doc/desi
 | `make nodeset` | rewrites the operating-point guesses in benches/ after a circuit change |
 | `make crossings` | runs the shortest benches at the crossings of the corner ranges (benches/crossings.toml) and the poly-coefficient bench at slow and fast, outside CI (`JOBS=N` for parallel runs) |
 | `make noise-breakdown` | runs the per-source noise breakdown at tt, slow and fast into build/noise_breakdown/, outside CI |
-| `make cosim` | builds the pile-up logic for the array bench's d_cosim instance into build/cosim/ |
+| `make cosim` | builds the array logic for the array bench's d_cosim instance into build/cosim/ |
 | `make logic` | runs the logic's self-checking bench and reset test in Icarus |
 | `make flow` | runs the logic through the kit's OpenROAD flow in build/flow/ |
 | `make array-mismatch` | runs the disc and array benches over eight mismatch samples at tt (benches/array_mismatch.toml), outside CI (`JOBS=N`) |
@@ -117,11 +117,11 @@ Both `make` and `make test` install what they need from Debian's packages (pytho
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit per file: bias, bias_tap, csa_core, csa, pz_stage, shaper, opamp, buffer, test_inject, slice, channel, disc, array8 |
-| rtl/ | the pile-up logic and its wrapper for d_cosim |
+| rtl/ | the array logic (pile-up logic and configuration register) and its wrapper for d_cosim |
 | model/ | the ENC model and its trade plot |
 | flow/ | the OpenROAD flow configuration, its constraints and the corner report |
-| benches/ | ngspice decks named after their benches, the stability, model, poly-coefficient, logic and flow commands, the measurement scripts and the noise-breakdown script, the array scenario, the logic testbenches, the operating-point guesses with their generator, the crossings and array-mismatch configurations |
+| benches/ | ngspice decks named after their benches, the stability, model, poly-coefficient, trim, logic and flow commands, the measurement scripts and the noise-breakdown script, the array scenario, the logic testbenches, the operating-point guesses with their generator, the crossings and array-mismatch configurations |
 | layout/ | the klayout.db script of the CSA core, its plot script, the finger merge and the extraction configuration |
 | signoff/ | the channel's configuration and the drawn core's, their copies of the locked limits, and the pending list |
-| tests/ | unit tests of the measurement scripts, the model, the logic and flow commands, the guess writer, the poly-coefficient bench, the noise breakdown and the finger merge, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | unit tests of the measurement scripts, the model, the logic and flow commands, the guess writer, the poly-coefficient and trim benches, the noise breakdown and the finger merge, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | datasheet with its plots and their generator, the plot of the drawn core, design notes and the design review table |
