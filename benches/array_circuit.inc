@@ -201,11 +201,5 @@ Rtrim7_4 trim7_4_out trim7_4 1k
 Rtrim7_3 trim7_3_out trim7_3 1k
 Rtrim7_2 trim7_2_out trim7_2 1k
 Rtrim7_1 trim7_1_out trim7_1 1k
-Rtrim7_0 trim7_0_out trim7_0 1k [trim7_3_d trim7_2_d trim7_1_d trim7_0_d trim6_3_d trim6_2_d trim6_1_d trim6_0_d trim5_3_d trim5_2_d
-+ trim5_1_d trim5_0_d trim4_3_d trim4_2_d trim4_1_d trim4_0_d trim3_3_d trim3_2_d trim3_1_d trim3_0_d
-+ trim2_3_d trim2_2_d trim2_1_d trim2_0_d trim1_3_d trim1_2_d trim1_1_d trim1_0_d trim0_3_d trim0_2_d
-+ trim0_1_d trim0_0_d]
-+ [trim7_3 trim7_2 trim7_1 trim7_0 trim6_3 trim6_2 trim6_1 trim6_0 trim5_3 trim5_2
-+ trim5_1 trim5_0 trim4_3 trim4_2 trim4_1 trim4_0 trim3_3 trim3_2 trim3_1 trim3_0
-+ trim2_3 trim2_2 trim2_1 trim2_0 trim1_3 trim1_2 trim1_1 trim1_0 trim0_3 trim0_2
-+ trim0_1 trim0_0] trim_low
+Rtrim7_0 trim7_0_out trim7_0 1k
+
