@@ -272,6 +272,14 @@ Sizing of the range:
 - The trim decks reused the disc bench's guesses, which hold the trim inverters at the middle code, and other codes' operating points went through sqrt errors. The guesses of the trim inverters and DAC nodes are left out.
 - The first hold bench left the trim pins at code 0, so hit stayed high. The decks now set the middle code.
 
+### Array with the register
+
+- The array bench loads the trim pattern 16, 15, 17, 16, 14, 18, 16, 17 (benches/array_trims.csv, written into benches/array_load.inc by benches/make_trim_load.py) through the register's serial port after reset, and every charge of the scenario comes after the load has taken effect at about 5.5 us. The post script checks the 40 trim pins at the end of the run against the table (row array_trim_load). Channel 0 takes 3 fC 5 us after 60 fC, and both are flagged as piled up.
+- ngspice 45's shim to Icarus passes a port's value as one 32-bit word, so a 57-bit output lost its top bits. The co-simulation wrapper splits the outputs into ports of at most 20 bits.
+- The first array runs stopped in their operating point. The logic's outputs are unknown there, the trim bridges gave 0 V, and code 0 leaves a comparator tripped at rest with a second state inside its hysteresis, so the search went through sqrt errors and failed gmin and source stepping. The trim word is now two's complement, -16 to +15, with the register's reset value 0, so pins held low give the middle code. The discriminator takes its MSB's steering from the inverted pin, and the array's operating point converged at every corner with no stepping.
+- A bridge straight on the discriminators' gates cost about ten times the Newton iterations of a time point. Each trim pin now takes its bridge through 1 kohm, an estimate of the register's driver and route.
+- For the array over mismatch, benches/array_trimmed.sp runs the same circuit (benches/array_circuit.inc) and first finds every channel's code in one run, by a five-step successive approximation on 2 fC with the codes loaded through the register between steps (the data source is altered between stops of one transient), and then runs the scenario with the codes found.
+
 ### Planted faults
 
 | fault | slip | row it fails |
