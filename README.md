@@ -61,6 +61,26 @@ Every figure in the first table comes from the whole run `signoff run signoff/ch
 | 60 fC charges at 50 kHz without exactly one hit (project row) | 0 | 0 | 0 | 0 | extracted core | met |
 | discriminator baseline against the resting level at 50 kHz of 60 fC (project row) | within 5 mV | -1.33 mV | -0.68 mV | -2.02 mV | extracted core | met |
 
+### Held baseline, trim and configuration register
+
+The discriminator holds its baseline for about 7 us after each hit, has about 6 mV of hysteresis, and takes a five-bit two's complement trim word (0 is the middle code) from the configuration register of the array logic. The rows below were added with it. Their figures come from `signoff sim signoff/channel.toml BENCH --corner tt,slow,fast` runs on the discriminator of the design notes with the extracted core (the trim rows from `--samples 30` at tt), and the clean-clone CI run of this step is reported in the closing paragraph of this section.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| held level 5 us after 60 fC, against its level before (disc_hold_shift) | within 2 mV | -0.53 mV | -0.58 mV | -0.54 mV | extracted core |
+| 3 fC 5 us after 60 fC without exactly one hit and one peak (disc_small_after_large) | 0 | 0 | 0 | 0 | extracted core |
+| charges stepped through the threshold with 2 mV rms of noise, with more than one hit edge (disc_chatter) | 0 | 0 | 0 | 0 | discriminator on the channel's pulse shape |
+| held level after an operating point with the hold node at vdd (disc_powerup) | within 2 mV | -0.66 mV | -0.35 mV | -1.00 mV | discriminator on the channel's pulse shape |
+| untrimmed threshold over 30 samples, mean and three sigma (trim_untrimmed_spread) | 0.85 fC to 3.1 fC | 1.19 fC to 2.92 fC | | | discriminator on the channel's pulse shape |
+| trimmed threshold over 30 samples against 2.0 fC (trim_trimmed_threshold) | within 0.25 fC | -0.044 fC to +0.049 fC | | | discriminator on the channel's pulse shape |
+| charges one step either side of the trimmed threshold that give the wrong answer (trim_step_check) | 0 | 0 in 30 samples | | | discriminator on the channel's pulse shape |
+| largest step between neighbouring trim codes (trim_step) | at most 0.2 fC at tt | 0.105 fC | | | discriminator on the channel's pulse shape |
+| trim codes not above the code below (trim_monotonic) | 0 | 0 | 0 | 0 | discriminator on the channel's pulse shape |
+| trim bits at the discriminators after the serial load (array_trim_load) | 0 | see below | | | extracted core, logic in Icarus |
+| logic bench with the register's reference model (logic_bench) | 0 failures | 0 | | | RTL |
+
+The logic's flow with the register (725 cells) met timing with 25.59 ns of setup slack and 0.093 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow`). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift) and the configuration chain shifting the wrong way (caught by logic_bench). ARRAYSTATUS
+
 The five planted faults of the channel were each caught in the same run: four N-fold copies in place of five (gain 7.33 mV/fC at slow, and 7.30 mV/fC in the model's gain row), Mf1's well on vdd (return 13.0 % at slow), the opamp input pairs back at 20/0.5 um (ENC 1267 e at fast against the 1200 e row) and the pile-up window's counter one bit short (747 failures of the logic bench).
 
 The stretch row's 900 e is missed. The folding source, its degeneration and the opamp pairs were cut to about a third of their noise power, and the input array now carries 44.7 % of the output noise power at tt (`make noise-breakdown`). The CSA load and folding source that remain are current sources at the edge of their headroom, and three attempts with their breakdowns are in the design notes.
