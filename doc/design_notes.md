@@ -280,6 +280,15 @@ Sizing of the range:
 - A bridge straight on the discriminators' gates cost about ten times the Newton iterations of a time point. Each trim pin now takes its bridge through 1 kohm, an estimate of the register's driver and route.
 - For the array over mismatch, benches/array_trimmed.sp runs the same circuit (benches/array_circuit.inc) and first finds every channel's code in one run, by a five-step successive approximation on 2 fC with the codes loaded through the register between steps (the data source is altered between stops of one transient), and then runs the scenario with the codes found.
 
+### Array transient too slow with the new discriminator
+
+The array row is open. With the held, trimmed discriminator, the register and the trim bridges, the array transient no longer finishes within signoff's 30 minutes on one thread, where it took about 7.5 minutes before.
+
+- A tt run (`signoff sim signoff/channel.toml array --corner tt`) reached 12.7 us in 21.6 minutes with 4,371 time points and 70,242 iterations, 16 a point, and then stopped on a time step too small after sqrt errors in the body of a follower resistor (xdisc6.xfr2). The slow and fast runs were stopped by the 30 minute limit.
+- The first 9 us of the same deck took 520 s with KLU (2,259 points, 6.9 iterations a point) and 471 s with Sparse 1.3 (2,134 points, 3.9 iterations a point). The old array took about 0.064 s a point, and this one 0.22 s to 0.23 s, so the cost of each point and, with KLU, the iterations have grown.
+- The trim bridges are not the cause on their own: the discriminator alone on the channel's pulse shape took the same 2,476 points and 7,700 iterations with its trim pins on voltage sources and on dac_bridges through 1 kohm.
+- Not yet tried: the array deck without KLU over the whole scenario, the discriminator's internal nodes that float while the hold switch is open (base and tcap sit on capacitors and off devices only), and fewer devices in the discriminator. The trim DAC is now five fingered devices in place of 36 units, a change made after the runs above and not yet timed in the array.
+
 ### Planted faults
 
 | fault | slip | row it fails |
