@@ -76,10 +76,10 @@ The discriminator holds its baseline for about 7 us after each hit, has about 6 
 | charges one step either side of the trimmed threshold that give the wrong answer (trim_step_check) | 0 | 0 in 30 samples | | | discriminator on the channel's pulse shape |
 | largest step between neighbouring trim codes (trim_step) | at most 0.2 fC at tt | 0.105 fC | | | discriminator on the channel's pulse shape |
 | trim codes not above the code below (trim_monotonic) | 0 | 0 | 0 | 0 | discriminator on the channel's pulse shape |
-| trim bits at the discriminators after the serial load (array_trim_load) | 0 | see below | | | extracted core, logic in Icarus |
+| trim bits at the discriminators after the serial load (array_trim_load) | 0 | open, see below | | | extracted core, logic in Icarus |
 | logic bench with the register's reference model (logic_bench) | 0 failures | 0 | | | RTL |
 
-The logic's flow with the register (725 cells) met timing with 25.59 ns of setup slack and 0.093 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow`). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift) and the configuration chain shifting the wrong way (caught by logic_bench). ARRAYSTATUS
+The logic's flow with the register (725 cells) met timing with 25.59 ns of setup slack and 0.093 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow`). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift) and the configuration chain shifting the wrong way (caught by logic_bench). The array rows (array and array_trim_load) are open and stand in signoff/pending: with the new discriminator the array transient no longer finishes within signoff's 30 minutes (9 us of it took about 8 minutes on one thread), so the array's figures in the first table are those of the earlier discriminator and were not measured on this one. The design notes keep what was measured and what was not tried.
 
 The five planted faults of the channel were each caught in the same run: four N-fold copies in place of five (gain 7.33 mV/fC at slow, and 7.30 mV/fC in the model's gain row), Mf1's well on vdd (return 13.0 % at slow), the opamp input pairs back at 20/0.5 um (ENC 1267 e at fast against the 1200 e row) and the pile-up window's counter one bit short (747 failures of the logic bench).
 
@@ -105,13 +105,13 @@ Figures that no row holds, with the extracted core. The testmode, margins and su
 
 The test-mode row is judged at tt, where it reads 0.30 %. At slow the test-mode reading with the detector attached lies 29 % from the detector path (14 % on commit f4bfaf4). About 12 % is the MIM corner of the drawn 0.5 pF, and the rest comes from the bench's fast cal ramp, whose holes push the CSA output below the cascode's range at slow since x was raised. With cal ramped over 600 us it reads 13.9 % (design notes).
 
-Outside CI, `make array-mismatch` on commit 82bbd12 took 17 min 42 s with six jobs. The discriminator's threshold spread from 1.79 fC to 3.48 fC over eight samples at tt, inside that target's 1 fC to 3.5 fC. The array classified every event right in seven samples (their saved records scored against that commit's scenario), and in the eighth ngspice stopped at 9.7 us on a time step too small, so that sample counts as failed and the array row over mismatch is unmet there. It was not run again on the channel of the noise step. The design notes keep the attempts.
+`make array-mismatch` now also runs a trimmed variant of the array bench (benches/array_trimmed.sp), which was not run to the end on this step's discriminator. Before it, on the noise step's channel (commit 82773a6), the array classified every event right in all eight samples at tt, and the old stop of sample 4 was traced to ngspice's KLU solver (design notes, array over mismatch). On commit 82bbd12, `make array-mismatch` took 17 min 42 s with six jobs. The discriminator's threshold spread from 1.79 fC to 3.48 fC over eight samples at tt, inside that target's 1 fC to 3.5 fC. The array classified every event right in seven samples (their saved records scored against that commit's scenario), and in the eighth ngspice stopped at 9.7 us on a time step too small, so that sample counts as failed and the array row over mismatch is unmet there. It was not run again on the channel of the noise step. The design notes keep the attempts.
 
 The whole `.ci/run` of commit b36a321 took 10 min 56 s on this machine's 8 cores with an empty HOME, 555 s of it for the channel's rows and 57 s for its five faults. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,232 devices. On commit f4bfaf4's core the merged netlist gave 1219.5 e of ENC at tt against 1213.3 e from Magic's full netlist, which was not compared again on the new core.
 
 Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges and the poly-coefficient bench, and doc/design_notes.md keeps its table.
 
-Every part of the specification is built, and signoff/pending is empty. doc/design_notes.md keeps the design failures, the attempts on the peaking time and on the noise, and the array's run times, and doc/design_review.rst the review table.
+Every part of the specification is built. signoff/pending holds the array row and the array's trim-load row of the discriminator step, which are open, so `signoff run signoff/channel.toml` ends SIGNOFF OPEN until they are met. doc/design_notes.md keeps the design failures, the attempts on the peaking time and on the noise, and the array's run times, and doc/design_review.rst the review table.
 
 ## Using it
 
@@ -127,7 +127,8 @@ Every part of the specification is built, and signoff/pending is empty. doc/desi
 | `make cosim` | builds the array logic for the array bench's d_cosim instance into build/cosim/ |
 | `make logic` | runs the logic's self-checking bench and reset test in Icarus |
 | `make flow` | runs the logic through the kit's OpenROAD flow in build/flow/ |
-| `make array-mismatch` | runs the disc and array benches over eight mismatch samples at tt (benches/array_mismatch.toml), outside CI (`JOBS=N`) |
+| `make array-mismatch` | runs the disc bench, the array bench and its trimmed variant over eight mismatch samples at tt (benches/array_mismatch.toml), outside CI (`JOBS=N`) |
+| `make trim-load` | writes the array bench's serial load (benches/array_load.inc) from benches/array_trims.csv |
 | `make plots` | redraws the datasheet's plots and the plot of the drawn core in doc/ (installs python3-matplotlib) |
 
 Both `make` and `make test` install what they need from Debian's packages (python3-numpy, python3-scipy, python3-pytest, iverilog). They also need ngspice with d_cosim, the SKY130 kit under PDK_ROOT, Magic and Netgen, the klayout module of $PYTHON_EXE (default /opt/eda/bin/python3), Yosys and OpenROAD with the OpenROAD flow scripts under FLOW_HOME, and the sign-off command `signoff`, which the project does not ship. `signoff` judges every row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
