@@ -18,7 +18,8 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+# The repair aims 50 ps above zero: at 100 ps it ran out of buffers on paths left at 79 ps.
+export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
