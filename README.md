@@ -79,7 +79,7 @@ The discriminator holds its baseline for about 7 us after each hit, has about 6 
 | trim bits at the discriminators after the serial load (array_trim_load) | 0 | open, see below | | | extracted core, logic in Icarus |
 | logic bench with the register's reference model (logic_bench) | 0 failures | 0 | | | RTL |
 
-The logic's flow with the register (725 cells) met timing with 25.59 ns of setup slack and 0.093 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow`). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift) and the configuration chain shifting the wrong way (caught by logic_bench). The array rows (array and array_trim_load) are open and stand in signoff/pending: with the new discriminator the array transient no longer finishes within signoff's 30 minutes (9 us of it took about 8 minutes on one thread), so the array's figures in the first table are those of the earlier discriminator and were not measured on this one. The design notes keep what was measured and what was not tried.
+The logic's flow with the register met timing with 26.75 ns of setup slack and 0.048 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow --corner tt` on commit after 9996955, with the hold repair aimed 50 ps above zero, since at 100 ps it ran out of buffers in the clean-clone CI run of commit 40521f2). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift) and the configuration chain shifting the wrong way (caught by logic_bench). The array rows (array and array_trim_load) are open and stand in signoff/pending: with the new discriminator the array transient no longer finishes within signoff's 30 minutes (9 us of it took about 8 minutes on one thread), so the array's figures in the first table are those of the earlier discriminator and were not measured on this one. The design notes keep what was measured and what was not tried.
 
 The five planted faults of the channel were each caught in the same run: four N-fold copies in place of five (gain 7.33 mV/fC at slow, and 7.30 mV/fC in the model's gain row), Mf1's well on vdd (return 13.0 % at slow), the opamp input pairs back at 20/0.5 um (ENC 1267 e at fast against the 1200 e row) and the pile-up window's counter one bit short (747 failures of the logic bench).
 

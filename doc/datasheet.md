@@ -222,7 +222,7 @@ The tester changes cfg_enable and cfg_data within 20 ns after a falling edge of 
 | 9:5 | trim[9:5] | trim word of channel 1 | 16 |
 | 4:0 | trim[4:0] | trim word of channel 0 | 16 |
 
-The logic goes through the kit's OpenROAD flow on sky130_fd_sc_hd with a 100 ns clock and a 5 % derate, with array_logic as the top. Synthesis gives 725 cells, 249 of them flip-flops, placed on a 170 um by 170 um die at 35 % utilization. The worst setup slack is 25.59 ns (slow view, 28.46 ns at fast) and the worst hold slack 0.093 ns (fast view, 0.23 ns at slow), with no routing violation. The worst setup path runs from cfg_enable, which the tester changes after the falling edge, to the active register. The figures come from `signoff sim signoff/channel.toml flow --corner tt`, which took 5 min 6 s on two cores, and not yet from a CI run. The kit has no Liberty view at the specification's slow and fast corners, so the flow times ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, both harsher than the corners.
+The logic goes through the kit's OpenROAD flow on sky130_fd_sc_hd with a 100 ns clock and a 5 % derate, with array_logic as the top. Synthesis gives 725 cells, 249 of them flip-flops, placed on a 170 um by 170 um die at 35 % utilization. The worst setup slack is 26.75 ns and the worst hold slack 0.048 ns over the slow and fast views, with no routing violation, with the hold repair aimed 50 ps above zero. The worst setup path runs from cfg_enable, which the tester changes after the falling edge, to the active register. The figures come from `signoff sim signoff/channel.toml flow --corner tt`, which took 4 min 43 s, and not yet from a CI run. The kit has no Liberty view at the specification's slow and fast corners, so the flow times ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, both harsher than the corners.
 
 In the array bench the logic runs in Icarus through ngspice's d_cosim, with the eight channels and discriminators as transistors. The scenario holds isolated charges from 4 fC to 60 fC, pairs 3 us, 5 us and 8 us apart on one channel, two charges inside one time over threshold (10 fC 1.5 us apart and 20 fC 2 us apart), simultaneous charges on all eight channels, and a channel with 60 fC at 50 kHz that takes 4 fC between two of its pulses. Every event was classified as the scenario expects at slow, tt and fast (array row of the CI run). A pair 3 us or 2 us apart can fall inside one time over threshold, where it is flagged once as one event with two peaks, and the scenario takes either outcome.
 
