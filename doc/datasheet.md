@@ -152,6 +152,7 @@ array8 holds eight slices and eight discriminators on one bias cell, whose refer
 | out0 to out7 | output | shaped pulses, each drives 10 pF |
 | hit0 to hit7 | output | high while the output is past the threshold |
 | peak0 to peak7 | output | rises where the pulse turns |
+| trim0_4 to trim7_0 | input | each discriminator's five-bit trim word from the configuration register, two's complement, MSB first |
 | vdd, vddp, vss | supply | as for the channel |
 
 ### Discriminator
@@ -224,7 +225,7 @@ The tester changes cfg_enable and cfg_data within 20 ns after a falling edge of 
 
 The logic goes through the kit's OpenROAD flow on sky130_fd_sc_hd with a 100 ns clock and a 5 % derate, with array_logic as the top. Synthesis gives 725 cells, 249 of them flip-flops, placed on a 170 um by 170 um die at 35 % utilization. The worst setup slack is 26.75 ns and the worst hold slack 0.048 ns over the slow and fast views, with no routing violation, with the hold repair aimed 50 ps above zero. The worst setup path runs from cfg_enable, which the tester changes after the falling edge, to the active register. The figures come from `signoff sim signoff/channel.toml flow --corner tt`, which took 4 min 43 s, and not yet from a CI run. The kit has no Liberty view at the specification's slow and fast corners, so the flow times ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, both harsher than the corners.
 
-In the array bench the logic runs in Icarus through ngspice's d_cosim, with the eight channels and discriminators as transistors. The scenario holds isolated charges from 4 fC to 60 fC, pairs 3 us, 5 us and 8 us apart on one channel, two charges inside one time over threshold (10 fC 1.5 us apart and 20 fC 2 us apart), simultaneous charges on all eight channels, and a channel with 60 fC at 50 kHz that takes 4 fC between two of its pulses. Every event was classified as the scenario expects at slow, tt and fast (array row of the CI run). A pair 3 us or 2 us apart can fall inside one time over threshold, where it is flagged once as one event with two peaks, and the scenario takes either outcome.
+In the array bench the logic runs in Icarus through ngspice's d_cosim, with the eight channels and discriminators as transistors. The scenario holds isolated charges from 4 fC to 60 fC, pairs 3 us, 5 us and 8 us apart on one channel, two charges inside one time over threshold (10 fC 1.5 us apart and 20 fC 2 us apart), simultaneous charges on all eight channels, and a channel with 60 fC at 50 kHz that takes 4 fC between two of its pulses. Every event was classified as the scenario expects at slow, tt and fast in the CI run of commit b36a321, on the discriminator before the hold and trim. The scenario now also loads a trim pattern through the register after reset and puts 3 fC 5 us after 60 fC on channel 0, and with the new discriminator the array transient does not finish within signoff's 30 minutes, so the array rows are open (design notes). A pair 3 us or 2 us apart can fall inside one time over threshold, where it is flagged once as one event with two peaks, and the scenario takes either outcome.
 
 ## Layout of the CSA core
 

@@ -289,6 +289,10 @@ The array row is open. With the held, trimmed discriminator, the register and th
 - The trim bridges are not the cause on their own: the discriminator alone on the channel's pulse shape took the same 2,476 points and 7,700 iterations with its trim pins on voltage sources and on dac_bridges through 1 kohm.
 - Not yet tried: the array deck without KLU over the whole scenario, the discriminator's internal nodes that float while the hold switch is open (base and tcap sit on capacitors and off devices only), and fewer devices in the discriminator. The trim DAC is now five fingered devices in place of 36 units, a change made after the runs above and not yet timed in the array.
 
+### Flow out of hold buffers
+
+In the clean-clone CI run of commit 40521f2 the logic's flow stopped in clock-tree repair with RSZ-0060 (maximum buffer count). The register's reset value had changed to 0, and the hold repair could not lift a few paths from 79 ps to its 100 ps margin before it reached the limit of 20 % more cells. The repair now aims 50 ps above zero (HOLD_SLACK_MARGIN in flow/config.mk), and the flow read 26.75 ns of setup slack, 0.048 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow --corner tt`). The rows still judge the hold slack against zero.
+
 ### Planted faults
 
 | fault | slip | row it fails |
