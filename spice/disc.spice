@@ -22,7 +22,7 @@ Xfr1 fd1 fa1 vss sky130_fd_pr__res_xhigh_po_0p69 l=63.5  ; 200 kohm on the diode
 Xfl2 fd2 fd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; matches Xfl1
 Xfr2 fd2 fa2 vss sky130_fd_pr__res_xhigh_po_0p69 l=63.5  ; matches Xfr1
 Xft ft ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 9 nA at tt, the slew current
-Xfb1 fo fa1 ft ft sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long against the drain mismatch with Xfb2, small junction on the hold node
+Xfb1 fo fa1 ft ft sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long against the drain mismatch with Xfb2, small junction on the follower output
 Xfb2 fm fa2 ft ft sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xfb1
 Xfm1 fo fm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; nA mirror, long against DIBL at fast
 Xfm2 fm fm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; matches Xfm1
