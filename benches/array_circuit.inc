@@ -6,9 +6,10 @@
 .include spice/array8.spice
 .include benches/nodeset_array.inc
 
-* KLU solves the eight-channel matrix about a fifth faster. The decks have no noise analysis,
-* which KLU would break.
-.option klu
+* The array decks use ngspice's default Sparse 1.3 solver. With KLU, the deck with the held,
+* trimmed discriminator stopped on a time step too small at 7.3 us, after sqrt errors in the
+* body of a threshold resistor (xdisc4.xrh) while channel 4 took 60 fC, and Sparse ran the same
+* 10 us through (design notes, array transient too slow).
 
 .param idark=10p
 .param vth_design=1.2

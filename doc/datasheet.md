@@ -159,7 +159,7 @@ array8 holds eight slices and eight discriminators on one bias cell, whose refer
 
 Each discriminator compares its channel's output with the output's own resting level, held by a baseline follower, less a threshold step set by vth and the channel's trim code. The follower charges a 1.8 pF capacitor from a nA transconductor at about 8 mV/us in both directions, so it settles on the resting level between pulses and not on the average (40 mV below the resting level at 50 kHz of 60 fC, steady bench). A hit starts a one-shot of about 7 us that opens a switch between the follower and the capacitor, so the baseline is held through the pulse and a small charge that follows a large one meets the same threshold. The one-shot ends a fixed time after the hit's start and is not restarted while hit stays high. The hit comparator has about 5 mV of hysteresis (five trim steps), which keeps a charge near threshold from giving more than one hit with the output's noise. The peak comparator sees the output through a 1 pF and 200 kohm differentiator and changes state where the slope turns, so a second pulse inside one time over threshold gives a second peak edge. Both outputs are full-swing CMOS levels.
 
-The threshold step is the vth current through a 245 kohm kit resistor, mirrored into a 9.5 kohm resistor between the sources of the comparator pair, plus a binary current DAC of 31 equal units that the trim code steers between the two sources. Code 16 is the middle, and a larger code gives a higher threshold. The trim pins are logic inputs, driven by the array logic's configuration register.
+The threshold step is the vth current through a 245 kohm kit resistor, mirrored into a 9.5 kohm resistor between the sources of the comparator pair, plus a binary current DAC that the trim word steers between the two sources: five PMOS sources of 1, 2, 4, 8 and 16 fingers of 0.42/16 um, each with its own pair of steering switches. The trim word on the pins is two's complement, -16 to +15, so all pins low is the middle. The tables number the codes from 0 to 31 as the word plus 16, so code 16 is the middle (word 0), and a larger code gives a higher threshold. The trim pins are logic inputs, driven by the array logic's configuration register.
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
@@ -207,21 +207,21 @@ The logic also holds the array's configuration register (rtl/config_register.sv)
 
 The register is written through a 48-bit shift chain on the logic's clock. While cfg_enable is high, every rising edge of clk shifts the chain up by one bit and takes cfg_data into bit 0. A word takes 48 cycles and is sent from mode[7] down to bit 0 of channel 0's trim word, each field MSB first. At the first rising edge that samples cfg_enable low again, the chain is copied into the active register, which drives trim and mode. The outputs therefore hold still while the chain shifts and change only at that edge. Two loads may follow each other with cfg_enable low for a single cycle. A pulse shorter than 48 cycles loads the old chain shifted up by the bits sent, and a longer one keeps the last 48 bits.
 
-cfg_readback is bit 47 of the chain. The chain keeps the last word shifted in, so the next write brings the previous word out on cfg_readback, mode[7] first and in the order it was sent. To read the register without changing it, the same word is written back. Reset clears mode and sets every trim word to 16, the middle code, in both the chain and the active register, so a read straight after reset returns that value.
+cfg_readback is bit 47 of the chain. The chain keeps the last word shifted in, so the next write brings the previous word out on cfg_readback, mode[7] first and in the order it was sent. To read the register without changing it, the same word is written back. Reset clears mode and every trim word to 0, which in two's complement is the middle code (code 16 of the discriminator tables), in both the chain and the active register, so a read straight after reset returns zeros.
 
 The tester changes cfg_enable and cfg_data within 20 ns after a falling edge of clk, and reads cfg_readback at the falling edge before it drives the next bit. The flow's constraints time both.
 
 | chain bits | output | field | reset value |
 |---|---|---|---|
 | 47:40 | mode[7:0] | mode byte | 0 |
-| 39:35 | trim[39:35] | trim word of channel 7 | 16 |
-| 34:30 | trim[34:30] | trim word of channel 6 | 16 |
-| 29:25 | trim[29:25] | trim word of channel 5 | 16 |
-| 24:20 | trim[24:20] | trim word of channel 4 | 16 |
-| 19:15 | trim[19:15] | trim word of channel 3 | 16 |
-| 14:10 | trim[14:10] | trim word of channel 2 | 16 |
-| 9:5 | trim[9:5] | trim word of channel 1 | 16 |
-| 4:0 | trim[4:0] | trim word of channel 0 | 16 |
+| 39:35 | trim[39:35] | trim word of channel 7 | 0 |
+| 34:30 | trim[34:30] | trim word of channel 6 | 0 |
+| 29:25 | trim[29:25] | trim word of channel 5 | 0 |
+| 24:20 | trim[24:20] | trim word of channel 4 | 0 |
+| 19:15 | trim[19:15] | trim word of channel 3 | 0 |
+| 14:10 | trim[14:10] | trim word of channel 2 | 0 |
+| 9:5 | trim[9:5] | trim word of channel 1 | 0 |
+| 4:0 | trim[4:0] | trim word of channel 0 | 0 |
 
 The logic goes through the kit's OpenROAD flow on sky130_fd_sc_hd with a 100 ns clock and a 5 % derate, with array_logic as the top. Synthesis gives 725 cells, 249 of them flip-flops, placed on a 170 um by 170 um die at 35 % utilization. The worst setup slack is 26.75 ns and the worst hold slack 0.048 ns over the slow and fast views, with no routing violation, with the hold repair aimed 50 ps above zero. The worst setup path runs from cfg_enable, which the tester changes after the falling edge, to the active register. The figures come from `signoff sim signoff/channel.toml flow --corner tt`, which took 4 min 43 s, and not yet from a CI run. The kit has no Liberty view at the specification's slow and fast corners, so the flow times ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, both harsher than the corners.
 

@@ -287,7 +287,8 @@ The array row is open. With the held, trimmed discriminator, the register and th
 - A tt run (`signoff sim signoff/channel.toml array --corner tt`) reached 12.7 us in 21.6 minutes with 4,371 time points and 70,242 iterations, 16 a point, and then stopped on a time step too small after sqrt errors in the body of a follower resistor (xdisc6.xfr2). The slow and fast runs were stopped by the 30 minute limit.
 - The first 9 us of the same deck took 520 s with KLU (2,259 points, 6.9 iterations a point) and 471 s with Sparse 1.3 (2,134 points, 3.9 iterations a point). The old array took about 0.064 s a point, and this one 0.22 s to 0.23 s, so the cost of each point and, with KLU, the iterations have grown.
 - The trim bridges are not the cause on their own: the discriminator alone on the channel's pulse shape took the same 2,476 points and 7,700 iterations with its trim pins on voltage sources and on dac_bridges through 1 kohm.
-- Not yet tried: the array deck without KLU over the whole scenario, the discriminator's internal nodes that float while the hold switch is open (base and tcap sit on capacitors and off devices only), and fewer devices in the discriminator. The trim DAC is now five fingered devices in place of 36 units, a change made after the runs above and not yet timed in the array.
+- KLU is the cause of the stop. The deck of commit e553392 (the fingered trim DAC), cut to 10 us and run by hand with ngspice in signoff's start-up file (reltol 1e-4, one thread), stopped with KLU on a time step too small at 7.3 us, after sqrt errors in the body of xdisc4.xrh while channel 4 took its 60 fC charge: 1,869 points and 82,080 iterations, 44 a point, in 975 s. With ngspice's relative tolerance at 1e-3 it stopped at the same place (451 points, 95 s). With Sparse 1.3 and reltol 1e-4 the same 10 us ran through: 2,527 points, 3.9 iterations a point, 470 s, 0.19 s a point. The array decks no longer take KLU (benches/array_circuit.inc). The cost of a point is still about three times the old one, so 35.5 us at this rate would take about 28 minutes, which misses the 10 minute goal.
+- Still not tried on the whole scenario: a larger truncation tolerance at reltol 1e-4, and with reltol 1e-3 (both started by hand on the whole 35.5 us with Sparse, not finished when this note was written), the discriminator's internal nodes that float while the hold switch is open (base and tcap), and fewer devices in the discriminator.
 
 ### Flow out of hold buffers
 
