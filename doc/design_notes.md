@@ -288,7 +288,7 @@ The array row is open. With the held, trimmed discriminator, the register and th
 - The first 9 us of the same deck took 520 s with KLU (2,259 points, 6.9 iterations a point) and 471 s with Sparse 1.3 (2,134 points, 3.9 iterations a point). The old array took about 0.064 s a point, and this one 0.22 s to 0.23 s, so the cost of each point and, with KLU, the iterations have grown.
 - The trim bridges are not the cause on their own: the discriminator alone on the channel's pulse shape took the same 2,476 points and 7,700 iterations with its trim pins on voltage sources and on dac_bridges through 1 kohm.
 - KLU is the cause of the stop. The deck of commit e553392 (the fingered trim DAC), cut to 10 us and run by hand with ngspice in signoff's start-up file (reltol 1e-4, one thread), stopped with KLU on a time step too small at 7.3 us, after sqrt errors in the body of xdisc4.xrh while channel 4 took its 60 fC charge: 1,869 points and 82,080 iterations, 44 a point, in 975 s. With ngspice's relative tolerance at 1e-3 it stopped at the same place (451 points, 95 s). With Sparse 1.3 and reltol 1e-4 the same 10 us ran through: 2,527 points, 3.9 iterations a point, 470 s, 0.19 s a point. The array decks no longer take KLU (benches/array_circuit.inc). The cost of a point is still about three times the old one, so 35.5 us at this rate would take about 28 minutes, which misses the 10 minute goal.
-- With Sparse 1.3 and ngspice's relative tolerance at 1e-3 (set in the deck's control block before tran, by hand on commit e553392's netlist), the whole 35.5 us scenario at tt ran through in 1,183 s of analysis time (4,579 points, 5.4 iterations a point) while a clean-clone CI run shared the machine, and benches/events.py scored it: 18 events, 0 misclassified, 0 trim load errors. That is inside signoff's 30 minutes but not the 10 minute goal, and it was run at tt only. The deck does not take it yet: reltol 1e-4 was chosen for the operating point of the mismatch samples, and a lower tolerance in the array decks needs its own runs at the corners and over the eight samples first.
+- With Sparse 1.3 and ngspice's relative tolerance at 1e-3 (set in the deck's control block before tran, by hand on commit e553392's netlist), the whole 35.5 us scenario at tt ran through in 1,183 s of analysis time (4,579 points, 5.4 iterations a point) while a clean-clone CI run shared the machine, and benches/events.py scored it: 18 events, 0 misclassified, 0 trim load errors. The same deck at slow and fast (the clean-clone CI run's netlists of commit 32a2c64, with reltol 1e-3 added by hand) ran through in 1,609 s and 1,597 s (4,708 and 4,654 points) with CI sharing the machine, and events.py scored 0 misclassified and 0 trim load errors at both. That is inside signoff's 30 minutes on a loaded machine but not the 10 minute goal. The deck does not take it yet: reltol 1e-4 was chosen for the operating point of the mismatch samples, and a lower tolerance in the array decks needs its own signoff runs and the eight mismatch samples first.
 - A larger truncation tolerance at reltol 1e-4 (trtol 70, Sparse, by hand at tt on the same netlist) ran the whole scenario through but took 2,227 s (10,592 points, 3.9 iterations a point, with CI sharing the machine); events.py scored 0 misclassified and 0 trim load errors. It did not cut the points as reltol 1e-3 did (4,579), so this lever is dropped.
 - Still not tried on the whole scenario: the discriminator's internal nodes that float while the hold switch is open (base and tcap), and fewer devices in the discriminator.
 
