@@ -6,7 +6,7 @@ from collections import namedtuple
 
 import numpy as np
 
-from measure import (BASELINE_WINDOW, NEGATIVE, MeasureError, find_pulses, load, mean_between,
+from measure import (BASELINE_WINDOW, NEGATIVE, MeasureError, emit, finite, find_pulses, load, mean_between,
                      response)
 
 CHANNELS = 8
@@ -419,15 +419,12 @@ def main(argv=None):
                 raise MeasureError("array needs --truth and --trims")
             figures = measure_array(directory, arguments.truth, arguments.trims,
                                     arguments.start * 1e-6)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
+        finite(figures)
     except MeasureError as error:
         print(f"events.py {arguments.bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    emit(figures)
     return 0
 
 

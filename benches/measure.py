@@ -1,5 +1,8 @@
 import argparse
+import math
 import os
+import re
+import subprocess
 import sys
 from collections import namedtuple
 
@@ -27,6 +30,37 @@ Step = namedtuple("Step", "start end t50 before after")
 
 class MeasureError(Exception):
     pass
+
+
+# RUNS AND FIGURES
+
+def simulate(directory, name, text):
+    """Runs NAME.sp, written from text, with ngspice in the folder, keeps its output in NAME.log
+    and returns it."""
+    (directory / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (directory / f"{name}.log").write_text(log)
+    # ngspice exits 0 after a failed control line, and a missing vector is only a warning.
+    failed = [line for line in log.splitlines()
+              if re.search(r"(?i)error|fatal|aborted", line) or line.lower().startswith("warning from checkvalid")]
+    if run.returncode != 0 or failed:
+        raise MeasureError(f"{name}: ngspice failed: {failed[0].strip() if failed else run.returncode}")
+    return log
+
+
+def finite(figures):
+    """The figures, once each is a finite number."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return figures
+
+
+def emit(figures):
+    """Prints each figure as 'name = value', the form that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 # READING WRDATA FILES
@@ -635,15 +669,12 @@ def main(argv=None):
             figures = measure_chargeloss(directory, arguments.cdet, arguments.cf)
         else:
             figures = BENCHES[arguments.bench](directory)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
+        finite(figures)
     except MeasureError as error:
         print(f"measure.py {arguments.bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    emit(figures)
     return 0
 
 

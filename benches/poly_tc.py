@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -103,19 +101,6 @@ def check_init(directory):
         raise PolyError(problem)
 
 
-def simulate(directory, name, text):
-    (directory / f"{name}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (directory / f"{name}.log").write_text(log)
-    # ngspice exits 0 after a failed control line, and a missing vector is only a warning.
-    failed = [line for line in log.splitlines()
-              if "error" in line.lower() or line.lower().startswith("warning from checkvalid")]
-    if run.returncode != 0 or failed:
-        raise PolyError(f"{name}: ngspice failed: {failed[0].strip() if failed else run.returncode}")
-    return log
-
-
 def initial_solutions(log):
     """Node voltages of every initial transient solution in a log, by name."""
     lines = log.splitlines()
@@ -197,7 +182,7 @@ def main():
         # One deck after the other, to hold the bench to one thread.
         for name in DECKS:
             deck = compose((BENCHES / f"{name}.sp").read_text(), settings["header"], cells_path, parents_path)
-            log = simulate(directory, name, deck)
+            log = measure.simulate(directory, name, deck)
             try:
                 check_run(log, settings["temperature"], settings["supply"])
             except PolyError as error:
@@ -215,15 +200,12 @@ def main():
             "vnoise_uv": noise["vnoise_uv"],
             "noise_gain_mv_fc": noise["gain_mv_fc"],
         }
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise PolyError(f"{name} is not finite")
+        measure.finite(figures)
     except (OSError, PolyError, measure.MeasureError) as error:
         print(f"poly_tc: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.emit(figures)
     return 0
 
 

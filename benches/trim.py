@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -69,19 +68,6 @@ def environment():
         raise TrimError(f"a corner setting is not a number: {error}") from None
 
 
-def simulate(directory, name, text):
-    (directory / f"{name}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (directory / f"{name}.log").write_text(log)
-    # ngspice exits 0 after a failed control line, and a missing vector is only a warning.
-    failed = [line for line in log.splitlines()
-              if re.search(r"(?i)error|fatal|aborted", line) or line.lower().startswith("warning from checkvalid")]
-    if run.returncode != 0 or failed:
-        raise TrimError(f"{name}: ngspice failed: {failed[0].strip() if failed else run.returncode}")
-    return log
-
-
 # CHANNEL PULSE
 
 def channel_deck(settings):
@@ -115,7 +101,7 @@ def unit_shape(time, out, pulse, baseline):
 
 def channel_pulse(settings):
     directory = settings["directory"]
-    simulate(directory, "pulse", channel_deck(settings))
+    measure.simulate(directory, "pulse", channel_deck(settings))
     figures = measure.measure_pulse(str(directory))
     data = measure.load(str(directory), "pulse.txt", "out", "iin")
     time, out = data["time"], data["out"]
@@ -469,7 +455,7 @@ def run_search(settings, rest, grid, shape, offset_fc=0.0):
     deck = disc_deck(settings, rest, VTH_DESIGN)
     if offset_fc:
         deck = deck.replace("v(amp)*v(shape)", f"(v(amp)+{offset_fc:g})*v(shape)")
-    log = simulate(directory, "search", deck + "\n".join(search_script(settings["vdd"])) + "\n")
+    log = measure.simulate(directory, "search", deck + "\n".join(search_script(settings["vdd"])) + "\n")
     return search_figures(read_results(log), settings["vdd"])
 
 
@@ -477,7 +463,7 @@ def run_sweep(settings, rest, grid, shape):
     directory = settings["directory"]
     shape_file(directory / "shape.txt", grid, shape)
     deck = disc_deck(settings, rest, VTH_DESIGN)
-    log = simulate(directory, "sweep", deck + "\n".join(sweep_script(settings["vdd"])) + "\n")
+    log = measure.simulate(directory, "sweep", deck + "\n".join(sweep_script(settings["vdd"])) + "\n")
     return sweep_figures(read_results(log))
 
 
@@ -494,7 +480,7 @@ def run_hold(settings, rest, grid, shape):
     deck += "\n".join([
         ".control", f"tran {NOISE_STEP / 4:g} {stop:g}", "set wr_singlescale", "set wr_vecnames",
         "wrdata chatter.txt v(hit) v(xdisc.hold)", "quit", ".endc", ".end"]) + "\n"
-    simulate(directory, "chatter", deck)
+    measure.simulate(directory, "chatter", deck)
     data = measure.load(str(directory), "chatter.txt", "v(hit)", "v(xdisc.hold)")
     figures = chatter_figures(data["time"], data["v(hit)"], data["v(xdisc.hold)"], vdd)
 
@@ -503,7 +489,7 @@ def run_hold(settings, rest, grid, shape):
         ".control", f"tran 100n {POWERUP_STOP:g}", "set wr_singlescale", "set wr_vecnames",
         "wrdata powerup.txt v(xdisc.base) v(xdisc.hold)", "quit", ".endc", ".end"]) + "\n"
     shape_file(directory / "shape.txt", grid, shape)
-    simulate(directory, "powerup", deck)
+    measure.simulate(directory, "powerup", deck)
     data = measure.load(str(directory), "powerup.txt", "v(xdisc.base)", "v(xdisc.hold)")
     figures.update(powerup_figures(data["time"], data["v(xdisc.base)"], rest, data["v(xdisc.hold)"], vdd))
     return figures
@@ -530,15 +516,12 @@ def main(argv=None):
         else:
             figures = run_hold(settings, rest, grid, shape)
         figures = {"gain_mv_fc": gain, "rest_v": rest, **figures}
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise TrimError(f"{name} is not finite")
+        measure.finite(figures)
     except (OSError, TrimError, measure.MeasureError) as error:
         print(f"trim {arguments.mode}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.emit(figures)
     return 0
 
 
