@@ -5,6 +5,10 @@ array bench: eight channels with their discriminators, trims loaded through the 
 .control
 save i(vq0) i(vq1) i(vq2) i(vq3) i(vq4) i(vq5) i(vq6) i(vq7) v(accept0) v(pileup0) v(accept1) v(pileup1) v(accept2) v(pileup2) v(accept3) v(pileup3) v(accept4) v(pileup4) v(accept5) v(pileup5) v(accept6) v(pileup6) v(accept7) v(pileup7)
 save v(trim0_4) v(trim0_3) v(trim0_2) v(trim0_1) v(trim0_0) v(trim1_4) v(trim1_3) v(trim1_2) v(trim1_1) v(trim1_0) v(trim2_4) v(trim2_3) v(trim2_2) v(trim2_1) v(trim2_0) v(trim3_4) v(trim3_3) v(trim3_2) v(trim3_1) v(trim3_0) v(trim4_4) v(trim4_3) v(trim4_2) v(trim4_1) v(trim4_0) v(trim5_4) v(trim5_3) v(trim5_2) v(trim5_1) v(trim5_0) v(trim6_4) v(trim6_3) v(trim6_2) v(trim6_1) v(trim6_0) v(trim7_4) v(trim7_3) v(trim7_2) v(trim7_1) v(trim7_0)
+* Newton's relative tolerance is 1e-3 here, not the project's 1e-4: at 1e-4 the transient took
+* more than signoff's 30 minutes, and at 1e-3 it ran through at tt, slow and fast with every event
+* classified right, in 1,040 s at tt (design notes, array transient too slow).
+option reltol=1e-3
 * The largest step is 40 ns, so every half period of the sine clock holds a time point.
 tran 40n 35.5u
 rusage totiter traniter tranpoints tranaccept tranrejected time

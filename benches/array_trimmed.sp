@@ -163,6 +163,8 @@ while step lt 6
   alter @vcfg_data[pwl] = sent
 
   if step eq 0
+    * Newton's relative tolerance at 1e-3, as in the array bench and for its reason.
+    option reltol=1e-3
     tran 40n 73.5u
   else
     resume

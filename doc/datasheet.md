@@ -163,8 +163,8 @@ The threshold step is the vth current through a 245 kohm kit resistor, mirrored 
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
-| threshold at code 16, vth = 1.2 V | 2.13 | 2.01 | 1.88 | fC |
-| trim range below and above code 16 | 2.15, 1.92 | 1.57, 1.48 | 1.17, 1.11 | fC |
+| threshold at code 16, vth = 1.2 V | 2.22 | 2.06 | 1.91 | fC |
+| trim range below and above code 16 | 2.19, 1.95 | 1.57, 1.47 | 1.14, 1.08 | fC |
 | largest step between neighbouring codes | 0.155 | 0.105 | 0.075 | fC |
 | codes whose threshold is not above the code below | 0 | 0 | 0 | |
 | hold length | 6.71 | 6.73 | 6.57 | us |
@@ -176,9 +176,9 @@ The threshold step is the vth current through a 245 kohm kit resistor, mirrored 
 | time walk, 4 fC to 60 fC | 428 | 347 | 276 | ns |
 | pulse-pair resolving time, 20 fC | 1.4 | 1.2 | 1.0 | us |
 
-The threshold here is the smallest charge that gives a hit, from the trim bench, which drives the discriminator alone with the channel's own response and gain from a pulse run of the same corner (benches/trim.py). The trim range and monotonicity are from the trim_sweep bench, which steps every code, codes 0 to 16 at vth = vdd so that code 0 still trips on a positive charge. The hold figures are from the disc bench (whose second channel runs 60 fC at 50 kHz and then 3 fC 5 us after the last charge) and from the hold bench (charges stepped from 1.5 fC to 2.5 fC in 0.05 fC with seeded noise, and a start from an operating point with the hold node at vdd, after which the held level settles within 2 mV in 138 us to 156 us). Each figure is from `signoff sim signoff/channel.toml BENCH --corner tt,slow,fast` on this step's netlists with the extracted core.
+The threshold here is the smallest charge that gives a hit, from the trim bench, which drives the discriminator alone with the channel's own response and gain from a pulse run of the same corner (benches/trim.py). The trim range and monotonicity are from the trim_sweep bench, which steps every code, codes 0 to 16 at vth = vdd so that code 0 still trips on a positive charge. The hold figures are from the disc bench (whose second channel runs 60 fC at 50 kHz and then 3 fC 5 us after the last charge) and from the hold bench (charges stepped from 1.5 fC to 2.5 fC in 0.05 fC with seeded noise, and a start from an operating point with the hold node at vdd, after which the held level settles within 2 mV in 138 us to 156 us). Each figure is from the clean-clone CI run of commit 32a2c64 (extracted core); the discriminator has not changed since.
 
-Over 30 fixed-seed mismatch samples at tt, the threshold at code 16 spreads from 1.58 fC to 2.75 fC (mean 2.05 fC, sigma 0.29 fC, so four sigma is 1.16 fC, inside the range at tt). The range in fC shrinks with the gain at fast, where four sigma scaled by the gain (about 1.08 fC) still fits. The trim search brings every sample within -0.044 fC to +0.049 fC of 2.0 fC, with codes 8 to 20, and in every sample a charge one step above the trimmed threshold gives a hit and one step below gives none (`signoff sim signoff/channel.toml trim --corner tt --samples 30`).
+Over 30 fixed-seed mismatch samples at tt, the threshold at code 16 spreads from 1.67 fC to 2.70 fC (mean 2.11 fC, sigma 0.26 fC, so four sigma is 1.05 fC, inside the range at tt). The range in fC shrinks with the gain at fast, where four sigma scaled by the gain (about 0.97 fC) still fits. The trim search brings every sample within -0.048 fC to +0.051 fC of 2.0 fC, with codes 9 to 19, and in every sample a charge one step above the trimmed threshold gives a hit and one step below gives none (trim bench, 30 samples at tt, in the clean-clone CI run of commit 32a2c64).
 
 A pile-up of two large charges within the hold is held only for the first one's 7 us. After that the follower tracks the second pulse at its slew rate, as before the hold, and recovers within a few microseconds.
 
