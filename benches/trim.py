@@ -46,6 +46,8 @@ CHATTER_CHARGES = [1.5 + 0.05 * k for k in range(21)]  # fC, through the thresho
 SLOT = 10e-6
 POWERUP_STOP = 200e-6
 POWERUP_BAND = 2e-3  # V, where the held level counts as settled
+LARGE_FC = 60.0  # one charge from rest, whose held level the hold bench reads
+HOLD_SHIFT_DELAY = 5e-6  # after the charge, where the held level is read
 
 
 class TrimError(Exception):
@@ -446,6 +448,18 @@ def powerup_figures(time, base, rest, hold, vdd):
     }
 
 
+def hold_shift_figures(time, base, hit, vdd):
+    """The held level HOLD_SHIFT_DELAY after the charge's start against its level just before,
+    with the hit that the charge must give."""
+    if not np.any(hit > vdd / 2):
+        raise TrimError(f"no hit from {LARGE_FC:g} fC")
+    if time[-1] < CHARGE_START + HOLD_SHIFT_DELAY:
+        raise TrimError("the run ends before the held level is read")
+    before = np.interp(CHARGE_START - 0.1e-6, time, base)
+    after = np.interp(CHARGE_START + HOLD_SHIFT_DELAY, time, base)
+    return {"hold_shift_mv": float(after - before) * 1e3}
+
+
 # MODES
 
 def run_search(settings, rest, grid, shape, offset_fc=0.0):
@@ -492,6 +506,15 @@ def run_hold(settings, rest, grid, shape):
     measure.simulate(directory, "powerup", deck)
     data = measure.load(str(directory), "powerup.txt", "v(xdisc.base)", "v(xdisc.hold)")
     figures.update(powerup_figures(data["time"], data["v(xdisc.base)"], rest, data["v(xdisc.hold)"], vdd))
+
+    # One large charge from rest, on the unit shape that the power-up run left in shape.txt.
+    deck = disc_deck(settings, rest, VTH_DESIGN).replace("Vamp amp 0 0", f"Vamp amp 0 {LARGE_FC:g}")
+    deck += "\n".join([
+        ".control", f"tran 20n {CHARGE_START + HOLD_SHIFT_DELAY + 0.5e-6:g}", "set wr_singlescale",
+        "set wr_vecnames", "wrdata single.txt v(xdisc.base) v(hit)", "quit", ".endc", ".end"]) + "\n"
+    measure.simulate(directory, "single", deck)
+    data = measure.load(str(directory), "single.txt", "v(xdisc.base)", "v(hit)")
+    figures.update(hold_shift_figures(data["time"], data["v(xdisc.base)"], data["v(hit)"], vdd))
     return figures
 
 

@@ -146,6 +146,20 @@ def test_powerup_settles_or_fails():
         trim.powerup_figures(time, base + 0.01, 1.0, hold, VDD)
 
 
+def test_hold_shift_reads_the_held_level_five_us_after_the_charge():
+    time = np.arange(0, trim.CHARGE_START + trim.HOLD_SHIFT_DELAY + 0.5e-6, 20e-9)
+    # The held level drops by 1 mV at the charge and then by 0.1 mV a us.
+    after = time >= trim.CHARGE_START
+    base = 1.0 - after * (1e-3 + 100.0 * (time - trim.CHARGE_START))
+    hit = np.where(after & (time < trim.CHARGE_START + 2e-6), VDD, 0.0)
+    figures = trim.hold_shift_figures(time, base, hit, VDD)
+    assert figures["hold_shift_mv"] == pytest.approx(-1.5, abs=0.01)
+    with pytest.raises(trim.TrimError):
+        trim.hold_shift_figures(time, base, hit * 0, VDD)
+    with pytest.raises(trim.TrimError):
+        trim.hold_shift_figures(time[time < 2e-6], base[time < 2e-6], hit[time < 2e-6], VDD)
+
+
 # KNOWN OFFSET ON THE DISCRIMINATOR
 # A fixed charge added to every trial reads as a threshold that much lower, and the search
 # moves the code up by as many steps.

@@ -63,23 +63,24 @@ Every figure in the first table comes from the whole run `signoff run signoff/ch
 
 ### Held baseline, trim and configuration register
 
-The discriminator holds its baseline for about 7 us after each hit, has about 6 mV of hysteresis, and takes a five-bit two's complement trim word (0 is the middle code) from the configuration register of the array logic. The rows below were added with it. Their figures come from `signoff sim signoff/channel.toml BENCH --corner tt,slow,fast` runs on the discriminator of the design notes with the extracted core (the trim rows from `--samples 30` at tt), and the clean-clone CI run of this step is reported in the closing paragraph of this section.
+The discriminator holds its baseline for about 7 us after each hit, has about 6 mV of hysteresis, and takes a five-bit two's complement trim word (0 is the middle code) from the configuration register of the array logic. The rows below were added with it. Their figures come from `signoff sim signoff/channel.toml BENCH --corner tt,slow,fast` runs on the discriminator of the design notes with the extracted core; the trim rows (30 samples at tt) are from the clean-clone CI run of commit 32a2c64, and disc_hold_shift_alone from `signoff sim signoff/channel.toml hold --corner tt,slow,fast` on commit after fc357d7; and the clean-clone CI run of this step is reported in the closing paragraph of this section.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | held level 5 us after 60 fC, against its level before (disc_hold_shift) | within 2 mV | -0.53 mV | -0.58 mV | -0.54 mV | extracted core |
+| held level 5 us after one 60 fC charge from rest, against its level before (disc_hold_shift_alone) | within 2 mV | -0.54 mV | -0.58 mV | -0.51 mV | discriminator on the channel's pulse shape |
 | 3 fC 5 us after 60 fC without exactly one hit and one peak (disc_small_after_large) | 0 | 0 | 0 | 0 | extracted core |
 | charges stepped through the threshold with 2 mV rms of noise, with more than one hit edge (disc_chatter) | 0 | 0 | 0 | 0 | discriminator on the channel's pulse shape |
 | held level after an operating point with the hold node at vdd (disc_powerup) | within 2 mV | -0.66 mV | -0.35 mV | -1.00 mV | discriminator on the channel's pulse shape |
-| untrimmed threshold over 30 samples, mean and three sigma (trim_untrimmed_spread) | 0.85 fC to 3.1 fC | 1.19 fC to 2.92 fC | | | discriminator on the channel's pulse shape |
-| trimmed threshold over 30 samples against 2.0 fC (trim_trimmed_threshold) | within 0.25 fC | -0.044 fC to +0.049 fC | | | discriminator on the channel's pulse shape |
+| untrimmed threshold over 30 samples, mean and three sigma (trim_untrimmed_spread) | 0.85 fC to 3.1 fC | 1.33 fC to 2.90 fC | | | discriminator on the channel's pulse shape |
+| trimmed threshold over 30 samples against 2.0 fC (trim_trimmed_threshold) | within 0.25 fC | -0.048 fC to +0.051 fC | | | discriminator on the channel's pulse shape |
 | charges one step either side of the trimmed threshold that give the wrong answer (trim_step_check) | 0 | 0 in 30 samples | | | discriminator on the channel's pulse shape |
 | largest step between neighbouring trim codes (trim_step) | at most 0.2 fC at tt | 0.105 fC | | | discriminator on the channel's pulse shape |
 | trim codes not above the code below (trim_monotonic) | 0 | 0 | 0 | 0 | discriminator on the channel's pulse shape |
 | trim bits at the discriminators after the serial load (array_trim_load) | 0 | open, see below | | | extracted core, logic in Icarus |
 | logic bench with the register's reference model (logic_bench) | 0 failures | 0 | | | RTL |
 
-The logic's flow with the register met timing with 26.75 ns of setup slack and 0.048 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow --corner tt` on commit after 9996955, with the hold repair aimed 50 ps above zero, since at 100 ps it ran out of buffers in the clean-clone CI run of commit 40521f2). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift) and the configuration chain shifting the wrong way (caught by logic_bench). The array rows (array and array_trim_load) are open and stand in signoff/pending: with the new discriminator the array transient no longer finishes within signoff's 30 minutes (9 us of it took about 8 minutes on one thread), so the array's figures in the first table are those of the earlier discriminator and were not measured on this one. The design notes keep what was measured and what was not tried.
+The logic's flow with the register met timing with 26.75 ns of setup slack and 0.048 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow --corner tt` on commit after 9996955, with the hold repair aimed 50 ps above zero, since at 100 ps it ran out of buffers in the clean-clone CI run of commit 40521f2). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift_alone, -18.1 mV at slow by hand on a patched copy, and by disc_hold_shift, -17.9 mV at slow in the clean-clone CI run of commit 32a2c64) and the configuration chain shifting the wrong way (caught by logic_bench). The array rows (array and array_trim_load) are open and stand in signoff/pending: with the new discriminator the array transient no longer finishes within signoff's 30 minutes (9 us of it took about 8 minutes on one thread), so the array's figures in the first table are those of the earlier discriminator and were not measured on this one. The design notes keep what was measured and what was not tried.
 
 The five planted faults of the channel were each caught in the same run: four N-fold copies in place of five (gain 7.33 mV/fC at slow, and 7.30 mV/fC in the model's gain row), Mf1's well on vdd (return 13.0 % at slow), the opamp input pairs back at 20/0.5 um (ENC 1267 e at fast against the 1200 e row) and the pile-up window's counter one bit short (747 failures of the logic bench).
 

@@ -300,7 +300,7 @@ In the clean-clone CI run of commit 40521f2 the logic's flow stopped in clock-tr
 
 | fault | slip | row it fails |
 |---|---|---|
-| hold_switch_one_phase | both devices of the hold switch on holdb, so the switch never opens | disc_hold_shift |
+| hold_switch_one_phase | both devices of the hold switch on holdb, so the switch never opens | disc_hold_shift_alone (hold bench, about 3 minutes a corner; the disc bench's disc_hold_shift catches it too, but its runs took 13 of the faults check's 20 minutes in the clean-clone CI run of commit 32a2c64) |
 | config_shift_reversed | the configuration chain shifts toward bit 0 | logic_bench |
 
 ## Peaking time
