@@ -169,6 +169,7 @@ The threshold step is the vth current through a 245 kohm kit resistor, mirrored 
 | codes whose threshold is not above the code below | 0 | 0 | 0 | |
 | hold length | 6.71 | 6.73 | 6.57 | us |
 | held level 5 us after 60 fC, against its level before | -0.58 | -0.53 | -0.54 | mV |
+| held level 5 us after one 60 fC charge from rest, discriminator alone | -0.58 | -0.54 | -0.51 | mV |
 | 3 fC 5 us after 60 fC | one hit, one peak | one hit, one peak | one hit, one peak | |
 | follower against the resting level, idle | -0.35 | -0.66 | -1.00 | mV |
 | follower against the resting level, after six 60 fC charges at 50 kHz | -0.50 | -0.84 | -1.32 | mV |
@@ -176,7 +177,7 @@ The threshold step is the vth current through a 245 kohm kit resistor, mirrored 
 | time walk, 4 fC to 60 fC | 428 | 347 | 276 | ns |
 | pulse-pair resolving time, 20 fC | 1.4 | 1.2 | 1.0 | us |
 
-The threshold here is the smallest charge that gives a hit, from the trim bench, which drives the discriminator alone with the channel's own response and gain from a pulse run of the same corner (benches/trim.py). The trim range and monotonicity are from the trim_sweep bench, which steps every code, codes 0 to 16 at vth = vdd so that code 0 still trips on a positive charge. The hold figures are from the disc bench (whose second channel runs 60 fC at 50 kHz and then 3 fC 5 us after the last charge) and from the hold bench (charges stepped from 1.5 fC to 2.5 fC in 0.05 fC with seeded noise, and a start from an operating point with the hold node at vdd, after which the held level settles within 2 mV in 138 us to 156 us). Each figure is from the clean-clone CI run of commit 32a2c64 (extracted core); the discriminator has not changed since.
+The threshold here is the smallest charge that gives a hit, from the trim bench, which drives the discriminator alone with the channel's own response and gain from a pulse run of the same corner (benches/trim.py). The trim range and monotonicity are from the trim_sweep bench, which steps every code, codes 0 to 16 at vth = vdd so that code 0 still trips on a positive charge. The hold figures are from the disc bench (whose second channel runs 60 fC at 50 kHz and then 3 fC 5 us after the last charge) and from the hold bench (charges stepped from 1.5 fC to 2.5 fC in 0.05 fC with seeded noise, and a start from an operating point with the hold node at vdd, after which the held level settles within 2 mV in 138 us to 156 us). Each figure is from the clean-clone CI run of commit 32a2c64 (extracted core), where the discriminator was the same as now, except the held level after one charge from rest, which is from `signoff sim signoff/channel.toml hold --corner tt,slow,fast` on commit after fc357d7.
 
 Over 30 fixed-seed mismatch samples at tt, the threshold at code 16 spreads from 1.67 fC to 2.70 fC (mean 2.11 fC, sigma 0.26 fC, so four sigma is 1.05 fC, inside the range at tt). The range in fC shrinks with the gain at fast, where four sigma scaled by the gain (about 0.97 fC) still fits. The trim search brings every sample within -0.048 fC to +0.051 fC of 2.0 fC, with codes 9 to 19, and in every sample a charge one step above the trimmed threshold gives a hit and one step below gives none (trim bench, 30 samples at tt, in the clean-clone CI run of commit 32a2c64).
 
