@@ -1,5 +1,9 @@
 .subckt disc in hit peak vth trim4 trim3 trim2 trim1 trim0 ib vdd vss
 
+* Every resistor is res_high_po, whose kit model is linear. The body of res_xhigh_po is an
+* expression of its own voltage that fails outside its range, and a far Newton iterate at a
+* comparator edge then stopped the array transient on a time step too small (design notes).
+
 * BIAS
 Xnb ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; 10 uA from a bias tap
 Xnp pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2.5 uA into the PMOS reference
@@ -18,9 +22,9 @@ Xfa1 fa1 in fs vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.2
 Xfa2 fa2 fo fs vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.2 ps=11.2  ; matches Xfa1
 Xfat fs ib vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.8 ps=3.8  ; 2 uA
 Xfl1 fd1 fd1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; low Vsg, so the pair stays saturated at fast
-Xfr1 fd1 fa1 vss sky130_fd_pr__res_xhigh_po_0p69 l=63.5  ; 200 kohm on the diode, gain about 6
+Xfr1 fd1 fa1 vss sky130_fd_pr__res_high_po_0p35 l=200.35  ; 200 kohm on the diode, gain about 6
 Xfl2 fd2 fd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; matches Xfl1
-Xfr2 fd2 fa2 vss sky130_fd_pr__res_xhigh_po_0p69 l=63.5  ; matches Xfr1
+Xfr2 fd2 fa2 vss sky130_fd_pr__res_high_po_0p35 l=200.35  ; matches Xfr1
 Xft ft ps vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; 9 nA at tt, the slew current
 Xfb1 fo fa1 ft ft sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; long against the drain mismatch with Xfb2, small junction on the follower output
 Xfb2 fm fa2 ft ft sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; matches Xfb1
@@ -33,10 +37,10 @@ Xsp fo hold base vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * THRESHOLD STEP
 * The two sides have their own sinks and a resistor between the sources. The vth current
 * sinks from the signal side only, so the pair balances when in is R I/2 below base.
-Xrv vth nv vss sky130_fd_pr__res_xhigh_po_0p69 l=77  ; 245 kohm, 2.5 uA at 1.2 V
+Xrv vth nv vss sky130_fd_pr__res_high_po_0p69 l=514.7  ; 243 kohm, 2.5 uA at 1.2 V; the width of Xrh, so the step's ratio holds at the corners
 Xnv nv nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; Vgs about 0.6 V
 Xhv hs1 nv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2  ; copies the vth current
-Xrh hs1 hs2 vss sky130_fd_pr__res_xhigh_po_2p85 l=13.2  ; 9.5 kohm, low, since it divides the pair gm that the load mismatch sees; a 3 um strip left the kit sqrt range in a transient iteration
+Xrh hs1 hs2 vss sky130_fd_pr__res_high_po_0p69 l=19.05  ; 9.5 kohm, low, since it divides the pair gm that the load mismatch sees
 
 * HIT COMPARATOR
 Xh1 he1 in hs1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  ; as the opamp pair, fits the resting level at slow
@@ -142,7 +146,7 @@ Xyl dy hb hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * The output is differentiated onto x around a fixed level v0, so the comparator sees the
 * slope at a constant common mode and changes state where the pulse turns.
 Xcd in x sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; 1 pF
-Xrd x v0 vss sky130_fd_pr__res_xhigh_po_0p69 l=63.5  ; 200 kohm, 0.2 us with Xcd
+Xrd x v0 vss sky130_fd_pr__res_high_po_0p35 l=200.35  ; 200 kohm, 0.2 us with Xcd
 Xv0s v0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2.5 uA
 Xv0d v0 v0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; strong inversion, v0 near 0.9 V
 Xcv0 v0 vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; 1 pF, holds v0 against the current through Xrd
