@@ -1,6 +1,6 @@
 # drumlin-charge readout channel
 
-The channel turns the charge of one photodiode pixel into a negative-going voltage pulse of about 10 mV/fC with a peaking time near 1 us. It is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po of SKY130 and runs from 1.7 V to 1.9 V at 0 C to 70 C. Eight channels form an array on one bias cell, each with a discriminator on its own resting level, and a pile-up logic flags events that come too close on one channel (see Eight-channel array).
+The channel turns the charge of one photodiode pixel into a negative-going voltage pulse of about 10 mV/fC with a peaking time near 1 us. It is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po of SKY130 (res_high_po in the discriminators) and runs from 1.7 V to 1.9 V at 0 C to 70 C. Eight channels form an array on one bias cell, each with a discriminator on its own resting level, and a pile-up logic flags events that come too close on one channel (see Eight-channel array).
 
 The channel's figures come from simulations with the CSA core as its extracted layout and the other blocks as schematics with estimated wire loads. The rows of the specification come from the whole run `signoff run signoff/channel.toml` of `.ci/run` on a clean clone, as listed in the README. The other figures name the bench they come from, run with `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` on the same netlists. Figures marked as the model's come from the Python model of the model bench, which fits its terms to block simulations at the same corner. The plots are drawn by doc/make_plots.py and model/trade.py (`make plots`) and the layout plot by layout/plot.py.
 
@@ -159,7 +159,7 @@ array8 holds eight slices and eight discriminators on one bias cell, whose refer
 
 Each discriminator compares its channel's output with the output's own resting level, held by a baseline follower, less a threshold step set by vth and the channel's trim code. The follower charges a 1.8 pF capacitor from a nA transconductor at about 8 mV/us in both directions, so it settles on the resting level between pulses and not on the average (40 mV below the resting level at 50 kHz of 60 fC, steady bench). A hit starts a one-shot of about 7 us that opens a switch between the follower and the capacitor, so the baseline is held through the pulse and a small charge that follows a large one meets the same threshold. The one-shot ends a fixed time after the hit's start and is not restarted while hit stays high. The hit comparator has about 5 mV of hysteresis (five trim steps), which keeps a charge near threshold from giving more than one hit with the output's noise. The peak comparator sees the output through a 1 pF and 200 kohm differentiator and changes state where the slope turns, so a second pulse inside one time over threshold gives a second peak edge. Both outputs are full-swing CMOS levels.
 
-The threshold step is the vth current through a 245 kohm kit resistor, mirrored into a 9.5 kohm resistor between the sources of the comparator pair, plus a binary current DAC that the trim word steers between the two sources: five PMOS sources of 1, 2, 4, 8 and 16 fingers of 0.42/16 um, each with its own pair of steering switches. The trim word on the pins is two's complement, -16 to +15, so all pins low is the middle. The tables number the codes from 0 to 31 as the word plus 16, so code 16 is the middle (word 0), and a larger code gives a higher threshold. The trim pins are logic inputs, driven by the array logic's configuration register.
+The threshold step is the vth current through a 243 kohm resistor, mirrored into a 9.5 kohm resistor between the sources of the comparator pair (both res_high_po of one width, so their ratio holds at the corners), plus a binary current DAC that the trim word steers between the two sources: five PMOS sources of 1, 2, 4, 8 and 16 fingers of 0.42/16 um, each with its own pair of steering switches. The trim word on the pins is two's complement, -16 to +15, so all pins low is the middle. The tables number the codes from 0 to 31 as the word plus 16, so code 16 is the middle (word 0), and a larger code gives a higher threshold. The trim pins are logic inputs, driven by the array logic's configuration register.
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|

@@ -290,7 +290,38 @@ The array row is open. With the held, trimmed discriminator, the register and th
 - KLU is the cause of the stop. The deck of commit e553392 (the fingered trim DAC), cut to 10 us and run by hand with ngspice in signoff's start-up file (reltol 1e-4, one thread), stopped with KLU on a time step too small at 7.3 us, after sqrt errors in the body of xdisc4.xrh while channel 4 took its 60 fC charge: 1,869 points and 82,080 iterations, 44 a point, in 975 s. With ngspice's relative tolerance at 1e-3 it stopped at the same place (451 points, 95 s). With Sparse 1.3 and reltol 1e-4 the same 10 us ran through: 2,527 points, 3.9 iterations a point, 470 s, 0.19 s a point. The array decks no longer take KLU (benches/array_circuit.inc). The cost of a point is still about three times the old one, so 35.5 us at this rate would take about 28 minutes, which misses the 10 minute goal.
 - With Sparse 1.3 and ngspice's relative tolerance at 1e-3 (set in the deck's control block before tran, by hand on commit e553392's netlist), the whole 35.5 us scenario at tt ran through in 1,183 s of analysis time (4,579 points, 5.4 iterations a point) while a clean-clone CI run shared the machine, and benches/events.py scored it: 18 events, 0 misclassified, 0 trim load errors. The same deck at slow and fast (the clean-clone CI run's netlists of commit 32a2c64, with reltol 1e-3 added by hand) ran through in 1,609 s and 1,597 s (4,708 and 4,654 points) with CI sharing the machine, and events.py scored 0 misclassified and 0 trim load errors at both. That is inside signoff's 30 minutes on a loaded machine but not the 10 minute goal. The deck does not take it yet: reltol 1e-4 was chosen for the operating point of the mismatch samples, and a lower tolerance in the array decks needs its own signoff runs and the eight mismatch samples first.
 - A larger truncation tolerance at reltol 1e-4 (trtol 70, Sparse, by hand at tt on the same netlist) ran the whole scenario through but took 2,227 s (10,592 points, 3.9 iterations a point, with CI sharing the machine); events.py scored 0 misclassified and 0 trim load errors. It did not cut the points as reltol 1e-3 did (4,579), so this lever is dropped.
-- Still not tried on the whole scenario: the discriminator's internal nodes that float while the hold switch is open (base and tcap), and fewer devices in the discriminator.
+- The array decks now set reltol 1e-3 before tran (commit fc357d7), and the array bench has 45 minutes a run in signoff/channel.toml, since the slow run took 1,609 s beside a CI run. The pending rows array and array_trim_load were removed.
+- Where the time goes. A 2 us cut of the array deck with `rusage all` (Sparse, reltol 1e-3, by hand on the netlist of commit e553392) spent 12.6 s of its 18.6 s of transient in loading devices, 2.7 s in factoring and 1.4 s in solving, 24 ms of load an iteration. The same cut with a local copy of the kit's resistor models in which the res_xhigh_po body is a plain resistor of the same value loaded in 6.4 s, so the kit's body expressions (21 a channel, 168 in the array) take half of the device load. A channel holds 218 MOSFETs, 117 of them in its discriminator. Of the 3,514 accepted points of a whole run, 1,370 are steps under 1 ns, at the comparators' edges.
+- Solver trials on the whole scenario at tt (by hand, same netlist, two or three runs sharing the machine), each scored by benches/events.py:
+
+| solver and options | time points | analysis time | misclassified | kept |
+|---|---|---|---|---|
+| Sparse, reltol 1e-3 | 4,579 | 1,040 s | 0 | yes |
+| KLU, reltol 1e-3, rshunt 1e12 | 4,686 | 841 s | 0 | no: KLU needs the shunt, and stopped with a larger chgtol |
+| KLU, reltol 1e-3, rshunt 1e12, chgtol 3e-14 | 3,793 | 781 s | 0 | no: as above, and a looser charge tolerance in a charge amplifier |
+| KLU, reltol 1e-3, rshunt 1e12, chgtol 1e-13 | stopped at 24.0 us | 547 s | | no: sqrt errors in xdisc0.xfr2 |
+| KLU, reltol 1e-4, rshunt 1e12, chgtol 1e-13 | 6,263 | 1,224 s | | no |
+
+  On 8.5 us and 10 us cuts, KLU without the shunt stopped at 7.27 us (also with gmin 1e-10), KLU with rshunt 1e12 or 1e13 ran through, method=gear took more points (1,426 against 1,034), and trtol 20, abstol 1e-10 and vntol 1e-5 changed the points by under 2 %.
+- The goal of one array transient under 10 minutes on one thread is missed. The best run that classified every event (781 s) took options that are not kept, and the committed deck took 1,040 s at tt with two other runs on the machine and 1,396 s to 1,559 s a sample with eight cores busy. The three levers tried are the solver, the tolerances and the resistor model of the discriminator (below, which removes 5 of the 21 body expressions of a channel). The load of a point is the devices themselves, so what is left is fewer devices in the discriminator or linear resistors in the shaper and CSA, both beyond this step.
+
+### Mismatch sample 3 stopped on a far Newton iterate
+
+`signoff sim benches/array_mismatch.toml disc array array_trimmed --corner tt --samples 8 -j 5` on commit bc0ac69 (reltol 1e-3, Sparse) classified all 18 events right with 0 trim load errors in the nominal run and in samples 1, 2 and 4 to 8. Sample 3 stopped at 13.75 us on a time step too small, after 13 lines of `Error: -251001 out of range for sqrt` in `b.xarray.xdisc2.xfr2.x0.brbody_1`, the body of a follower resistor of channel 2, while channel 2's hit fell at the end of its 20 fC charge at 12 us. The run was stopped there, before its trimmed variant and disc runs had finished.
+
+- The stop repeats: the sample's deck cut to 16 us and run by hand with signoff's start-up file stopped at the same time with the same 13 errors.
+- The circuit does not put that body out of range. The kit's expression for the res_xhigh_po body fails only at thousands of volts across a 63.5 um strip, and no node of the discriminator leaves the supply. One Newton iterate at the comparator's edge goes that far, the failed evaluation voids the iteration, and every shorter step meets the same iterate, as with the compensation resistor in the earlier array over mismatch (The sample that stopped, below).
+- The same deck with a local copy of the kit's resistor models in which the body is a plain resistor of the same value, so the same draws, ran the 16 us without an error (2,598 points, 516 s).
+
+Fix: the discriminator's five resistors are res_high_po, whose kit model is a plain resistor with its head, body, temperature coefficient and mismatch, at the same values at tt. The follower loads Xfr1 and Xfr2 and the differentiator's Xrd are 0.35/200.35 um, and Xrv and Xrh are both 0.69 um wide (514.7 um and 19.05 um), so their ratio, which sets the threshold step, holds at every corner. An operating point of each strip alone at 0.1 V (kit models of the run headers):
+
+| resistor | before, slow / tt / fast | now, slow / tt / fast |
+|---|---|---|
+| Xfr1, Xfr2, Xrd | 230.4 / 200.3 / 170.3 kohm | 217.1 / 199.7 / 180.3 kohm |
+| Xrv | 279.3 / 242.9 / 206.5 kohm | 270.6 / 244.6 / 217.0 kohm (at 518.3 um; 514.7 um is kept) |
+| Xrh | 10.92 / 9.50 / 8.07 kohm | 10.49 / 9.48 / 8.41 kohm (at 19.02 um; 19.05 um is kept) |
+
+The guesses were regenerated (make nodeset), since the old ones named the res_xhigh_po bodies' inner nodes, and the hold fault's patch was rebased on the new netlist. On the discriminator alone the figures at tt did not move at the trim search's resolution: trim_sweep read the same middle threshold (2.058 fC), step (0.105 fC) and range (1.57 fC, 1.465 fC), and the disc bench the same threshold, walk, follower offsets and hold shift (`signoff sim signoff/channel.toml trim_sweep --corner tt,slow,fast` and `disc --corner tt` on the change before commit 86af8de). At slow the largest step fell from 0.155 fC to 0.145 fC, and at fast the range grew from 1.14 fC and 1.075 fC to 1.19 fC and 1.135 fC, since res_high_po moves less with the corner.
 
 ### Flow out of hold buffers
 
@@ -533,6 +564,8 @@ The circuit does not put that body outside its range:
 The trouble came from the solver. From 9.65 us the step fell to tens of picoseconds, while the hit comparator of channel 2 fell at the end of its 20 fC charge at 7 us (9.667 us in the run below). One Newton iterate at that edge drove Xrz in the quiet channel 0 past that point, which no voltage within the supply reaches. The sqrt error fails the iteration instead of giving a value. The five errors carry the same value, so every retry from the same point ended in the same iterate, and the step shrank to nothing. The same deck with `.option klu` removed (Sparse 1.3), with the same draw, tolerances and step limits, ran to 30.5 us without a warning and read 0 misclassified (8,566 time points, 24 min 17 s beside other work). The KLU run stopped after 11 min 13 s. We did not look inside KLU.
 
 No fix is committed. The circuit is not the cause, and no sample fails on this commit. The compensation resistors are unchanged since 82bbd12, so the hazard remains with KLU. If a sample stops in the same way, it should be rerun without KLU before it is counted as a failed sample. The alternative is to take KLU out of the array deck, at about a fifth more run time.
+
+Later, with the held and trimmed discriminator, KLU stopped the array again and was taken out of the array decks (commit 32a2c64), and a far iterate at a comparator edge stopped one sample with Sparse too, after which the discriminator's resistors became res_high_po (Held baseline, threshold trim and configuration register: Mismatch sample 3 stopped on a far Newton iterate).
 
 ## CI time
 
