@@ -24,6 +24,11 @@ TRIM_MARGIN = 0.2  # of the supply, within which a trim pin must lie of its rail
 TRIM_MIDDLE = 16
 
 Event = namedtuple("Event", "flag first last charges", defaults=(1,))
+
+
+def trim_word(code):
+    """The trim pins' two's complement word of a code counted from 0, middle at TRIM_MIDDLE."""
+    return code ^ TRIM_MIDDLE
 Output = namedtuple("Output", "flag time")
 
 
@@ -354,7 +359,7 @@ def trim_pin_errors(pins, codes, vdd):
     for channel, code in enumerate(codes):
         for bit in range(TRIM_BITS):
             volts = float(pins[f"trim{channel}_{bit}"][-1])
-            rail = vdd if (code ^ TRIM_MIDDLE) >> bit & 1 else 0.0
+            rail = vdd if trim_word(code) >> bit & 1 else 0.0
             errors += abs(volts - rail) > TRIM_MARGIN * vdd
     return errors
 

@@ -2,15 +2,13 @@
 import sys
 from pathlib import Path
 
-from events import CHANNELS, MeasureError, read_trims
+from events import CHANNELS, TRIM_BITS, MeasureError, read_trims, trim_word
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "benches" / "array_trims.csv"
 OUTPUT = ROOT / "benches" / "array_load.inc"
 
 MODE_BITS = 8
-TRIM_BITS = 5
-MIDDLE = 16
 CLOCK_NS = 100
 FIRST_CHANGE_NS = 575  # half a period after a rising clock crossing, once reset has been released
 EDGE_NS = 2
@@ -23,7 +21,7 @@ def serial_bits(codes):
     """
     bits = [0] * MODE_BITS
     for channel in reversed(range(CHANNELS)):
-        word = codes[channel] ^ MIDDLE
+        word = trim_word(codes[channel])
         bits += [(word >> bit) & 1 for bit in reversed(range(TRIM_BITS))]
     return bits
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+import events
 import kit
 import measure
 
@@ -15,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 TARGET_FC = 2.0
-BITS = 5
-MIDDLE = 16
+BITS = events.TRIM_BITS
+MIDDLE = events.TRIM_MIDDLE
 CODES = 2 ** BITS
 VTH_DESIGN = 1.2
 SOURCE_OHMS = 100  # buffer output, estimated
@@ -183,7 +184,7 @@ def disc_deck(settings, rest, vth, code=MIDDLE, noise=False, powerup=False):
         f"Cload out vss {LOAD_FARADS:g}",
         "",
         "* TRIM PINS",
-        *[f"Vtrim{b} trimsrc{b} 0 {vdd if word(code) >> b & 1 else 0}" for b in range(BITS)],
+        *[f"Vtrim{b} trimsrc{b} 0 {vdd if events.trim_word(code) >> b & 1 else 0}" for b in range(BITS)],
         *[f"Rtrim{b} trimsrc{b} trim{b} 1k" for b in range(BITS)],
         "",
         "Xdisc out hit peak vth trim4 trim3 trim2 trim1 trim0 ib_disc vdd vss disc",
@@ -205,13 +206,8 @@ def control_start(vdd, names):
     return lines
 
 
-def word(code):
-    """The trim pins' two's complement word of a code counted from 0, middle at 16."""
-    return code ^ MIDDLE
-
-
 def set_code(code):
-    return [f"alter vtrim{b} {'vhigh' if word(code) >> b & 1 else 0}" for b in range(BITS)]
+    return [f"alter vtrim{b} {'vhigh' if events.trim_word(code) >> b & 1 else 0}" for b in range(BITS)]
 
 
 def set_code_vector(name):
