@@ -18,7 +18,7 @@ The N-fold technique follows *Low-Power Amplifier for Readout Interface of Semic
 
 ## Results
 
-Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit b36a321, which ended SIGNOFF PASS. The runs of commits 2cf0bb6, df24a5c and 10072db, which differ in documents, in the name of one group of the noise breakdown, in the file names of its test cases and in one start-up check shared by two command benches, gave the same figures in 9 min 40 s, 9 min 4 s and 8 min 31 s. The source column says what was simulated. "Extracted core" means that the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. "Model" figures come from the Python model of the model bench, fitted at the same corner. The logic rows simulate the RTL in Icarus, and the flow rows time the routed logic at the flow's own slow and fast views. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
+Every figure in the first table comes from the whole run `signoff run signoff/channel.toml` that `.ci/run` made on a clean clone of commit b36a321, which ended SIGNOFF PASS. The runs of commits 2cf0bb6, df24a5c and 10072db, which differ in documents, in the name of one group of the noise breakdown, in the file names of its test cases and in one start-up check shared by two command benches, gave the same figures in 9 min 40 s, 9 min 4 s and 8 min 31 s. The array row is from the clean-clone CI run of commit 86af8de, on the held and trimmed discriminator and the register (18 events). The source column says what was simulated. "Extracted core" means that the CSA core is its extracted layout (Magic's extraction with parallel fingers merged, see below) and the other blocks are schematics with estimated wire loads. signoff labels these rows "on the schematic" because the other blocks are schematics. "Model" figures come from the Python model of the model bench, fitted at the same corner. The logic rows simulate the RTL in Icarus, and the flow rows time the routed logic at the flow's own slow and fast views. tt is 1.8 V and 27 C, slow is ss at 1.7 V and 0 C with high resistors and capacitors, fast is ff at 1.9 V and 70 C with low ones.
 
 | row | limit | tt | slow | fast | source | status |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure in the first table comes from the whole run `signoff run signoff/ch
 | reference current | 5 uA to 20 uA | 10.46 uA | 10.80 uA | 10.22 uA | schematic | met |
 | gain, return and INL over 8 mismatch samples at tt | as above | 10.11 to 10.31 mV/fC, at most 0.74 %, at most 0.10 % | | | extracted core | met |
 | model ENC against the transistor ENC | at most 15 % | 2.28 % | 1.67 % | 3.33 % | model and extracted core | met |
-| events classified wrongly by the eight-channel array | 0 | 0 of 16 | 0 of 16 | 0 of 16 | extracted core, logic in Icarus | met |
+| events classified wrongly by the eight-channel array | 0 | 0 of 18 | 0 of 18 | 0 of 18 | extracted core, logic in Icarus | met |
 | pile-up logic against its reference model | 0 failures | 0 | | | RTL | met |
 | unknown outputs after reset | 0 | 0 | | | RTL | met |
 | worst setup slack, slow and fast views | at least 0 | 66.69 ns | | | routed logic | met |
@@ -63,24 +63,24 @@ Every figure in the first table comes from the whole run `signoff run signoff/ch
 
 ### Held baseline, trim and configuration register
 
-The discriminator holds its baseline for about 7 us after each hit, has about 6 mV of hysteresis, and takes a five-bit two's complement trim word (0 is the middle code) from the configuration register of the array logic. The rows below were added with it. Their figures come from `signoff sim signoff/channel.toml BENCH --corner tt,slow,fast` runs on the discriminator of the design notes with the extracted core; the trim rows (30 samples at tt) are from the clean-clone CI run of commit 32a2c64, and disc_hold_shift_alone from `signoff sim signoff/channel.toml hold --corner tt,slow,fast` on commit after fc357d7; and the clean-clone CI run of this step is reported in the closing paragraph of this section.
+The discriminator holds its baseline for about 7 us after each hit, has about 6 mV of hysteresis, and takes a five-bit two's complement trim word (0 is the middle code) from the configuration register of the array logic. The rows below were added with it. Its five resistors are res_high_po, whose kit model is linear (design notes, mismatch sample 3 stopped on a far Newton iterate). The figures below come from the clean-clone CI runs of commits 86af8de and 4b30cf2, which gave the same values with the extracted core.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| held level 5 us after 60 fC, against its level before (disc_hold_shift) | within 2 mV | -0.53 mV | -0.58 mV | -0.54 mV | extracted core |
-| held level 5 us after one 60 fC charge from rest, against its level before (disc_hold_shift_alone) | within 2 mV | -0.54 mV | -0.58 mV | -0.51 mV | discriminator on the channel's pulse shape |
+| held level 5 us after 60 fC, against its level before (disc_hold_shift) | within 2 mV | -0.55 mV | -0.56 mV | -0.57 mV | extracted core |
+| held level 5 us after one 60 fC charge from rest, against its level before (disc_hold_shift_alone) | within 2 mV | -0.54 mV | -0.57 mV | -0.54 mV | discriminator on the channel's pulse shape |
 | 3 fC 5 us after 60 fC without exactly one hit and one peak (disc_small_after_large) | 0 | 0 | 0 | 0 | extracted core |
 | charges stepped through the threshold with 2 mV rms of noise, with more than one hit edge (disc_chatter) | 0 | 0 | 0 | 0 | discriminator on the channel's pulse shape |
-| held level after an operating point with the hold node at vdd (disc_powerup) | within 2 mV | -0.66 mV | -0.35 mV | -1.00 mV | discriminator on the channel's pulse shape |
-| untrimmed threshold over 30 samples, mean and three sigma (trim_untrimmed_spread) | 0.85 fC to 3.1 fC | 1.33 fC to 2.90 fC | | | discriminator on the channel's pulse shape |
-| trimmed threshold over 30 samples against 2.0 fC (trim_trimmed_threshold) | within 0.25 fC | -0.048 fC to +0.051 fC | | | discriminator on the channel's pulse shape |
+| held level after an operating point with the hold node at vdd (disc_powerup) | within 2 mV | -0.66 mV | -0.36 mV | -0.96 mV | discriminator on the channel's pulse shape |
+| untrimmed threshold over 30 samples, mean and three sigma (trim_untrimmed_spread) | 0.85 fC to 3.1 fC | 1.01 fC to 3.24 fC, missed and pending | | | discriminator on the channel's pulse shape |
+| trimmed threshold over 30 samples against 2.0 fC (trim_trimmed_threshold) | within 0.25 fC | -0.037 fC to +0.046 fC | | | discriminator on the channel's pulse shape |
 | charges one step either side of the trimmed threshold that give the wrong answer (trim_step_check) | 0 | 0 in 30 samples | | | discriminator on the channel's pulse shape |
 | largest step between neighbouring trim codes (trim_step) | at most 0.2 fC at tt | 0.105 fC | | | discriminator on the channel's pulse shape |
 | trim codes not above the code below (trim_monotonic) | 0 | 0 | 0 | 0 | discriminator on the channel's pulse shape |
-| trim bits at the discriminators after the serial load (array_trim_load) | 0 | open, see below | | | extracted core, logic in Icarus |
+| trim bits at the discriminators after the serial load (array_trim_load) | 0 | 0 | 0 | 0 | extracted core, logic in Icarus |
 | logic bench with the register's reference model (logic_bench) | 0 failures | 0 | | | RTL |
 
-The logic's flow with the register met timing with 26.75 ns of setup slack and 0.048 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow --corner tt` on commit after 9996955, with the hold repair aimed 50 ps above zero, since at 100 ps it ran out of buffers in the clean-clone CI run of commit 40521f2). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift_alone, -18.1 mV at slow by hand on a patched copy, and by disc_hold_shift, -17.9 mV at slow in the clean-clone CI run of commit 32a2c64) and the configuration chain shifting the wrong way (caught by logic_bench). The array rows (array and array_trim_load) are open and stand in signoff/pending: with the new discriminator the array transient no longer finishes within signoff's 30 minutes (9 us of it took about 8 minutes on one thread), so the array's figures in the first table are those of the earlier discriminator and were not measured on this one. The design notes keep what was measured and what was not tried.
+The logic's flow with the register met timing with 26.75 ns of setup slack and 0.048 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow --corner tt` on commit after 9996955, with the hold repair aimed 50 ps above zero, since at 100 ps it ran out of buffers in the clean-clone CI run of commit 40521f2). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift_alone, -18.1 mV at slow) and the configuration chain shifting the wrong way (caught by logic_bench), both in the clean-clone CI run of commit 86af8de. The array transient now runs with ngspice's Sparse solver and a relative tolerance of 1e-3 (KLU stopped it, and at 1e-4 it took more than 30 minutes), and in that CI run it classified all 18 events right with every trim bit loaded at tt, slow and fast, in 17 to 18 minutes each with the machine's eight cores busy (clean-clone CI run of commit 4b30cf2). The issue's goal of one array transient under 10 minutes on one thread is missed: the committed deck took 1,040 s at tt with two other runs on the machine, and the best run with every event right, 781 s, took solver options that were not kept. One row is missed and stands in signoff/pending: the untrimmed threshold's mean plus three sigma over 30 samples reads 3.24 fC against 3.1 fC, after the change of resistor type redrew the samples (sigma 0.37 fC against 0.26 fC before, with the same devices). The design notes keep the attempts on both.
 
 The five planted faults of the channel were each caught in the same run: four N-fold copies in place of five (gain 7.33 mV/fC at slow, and 7.30 mV/fC in the model's gain row), Mf1's well on vdd (return 13.0 % at slow), the opamp input pairs back at 20/0.5 um (ENC 1267 e at fast against the 1200 e row) and the pile-up window's counter one bit short (747 failures of the logic bench).
 
@@ -88,7 +88,7 @@ The stretch row's 900 e is missed. The folding source, its degeneration and the 
 
 The drawn core has a configuration of its own, `signoff run signoff/csa_core.toml`, which ended SIGNOFF PASS in the same clean-clone run. Its layout passes KLayout's DRC deck and Magic's full rules, matches its schematic in LVS (83 devices), and gives 4.40 pF of wiring capacitance in the extraction. Its project row holds vref within 5 mV of the input level over eight mismatch samples at each corner, and read -3.18 mV to 3.29 mV at tt, -3.81 mV to 2.82 mV at slow and -1.82 mV to 4.03 mV at fast. The planted layout fault (the replica's gate strapped to the input bus) was caught by LVS.
 
-Figures that no row holds, with the extracted core. The testmode, margins and supply figures are from `signoff sim signoff/channel.toml testmode margins supply --corner tt,slow,fast --samples 0` on the netlists of commit b36a321, and the discriminator and array figures from the CI run named above.
+Figures that no row holds, with the extracted core. The testmode, margins and supply figures are from `signoff sim signoff/channel.toml testmode margins supply --corner tt,slow,fast --samples 0` on the netlists of commit b36a321, and the discriminator and array figures from the clean-clone CI run of commit 86af8de.
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
@@ -99,20 +99,20 @@ Figures that no row holds, with the extracted core. The testmode, margins and su
 | buffer tail saturation margin | 200 mV | 130 mV | 315 mV | margins |
 | output charge per mV step on vddp | 53.2 fC | 53.6 fC | 53.1 fC | supply |
 | output charge per mV step on vdd | 0.03 fC | 0.03 fC | 0.03 fC | supply |
-| discriminator threshold at vth = 1.2 V | 2.23 fC | 2.15 fC | 2.28 fC | disc |
-| time walk, threshold to 60 fC | 268 ns | 319 ns | 220 ns | disc |
+| output excursion at the hit edge of a near-threshold charge, vth = 1.2 V | 2.90 fC | 2.91 fC | 2.88 fC | disc |
+| time walk, threshold to 60 fC | 352 ns | 435 ns | 280 ns | disc |
 | pulse-pair resolving time, 20 fC | 1.2 us | 1.4 us | 1.0 us | disc |
-| one array transient on one thread, in CI | 7 min 35 s | 7 min 14 s | 7 min 43 s | array |
+| one array transient on one thread, in CI | 17 min 4 s | 17 min 48 s | 17 min 6 s | array |
 
 The test-mode row is judged at tt, where it reads 0.30 %. At slow the test-mode reading with the detector attached lies 29 % from the detector path (14 % on commit f4bfaf4). About 12 % is the MIM corner of the drawn 0.5 pF, and the rest comes from the bench's fast cal ramp, whose holes push the CSA output below the cascode's range at slow since x was raised. With cal ramped over 600 us it reads 13.9 % (design notes).
 
-`make array-mismatch` now also runs a trimmed variant of the array bench (benches/array_trimmed.sp), which was not run to the end on this step's discriminator. Before it, on the noise step's channel (commit 82773a6), the array classified every event right in all eight samples at tt, and the old stop of sample 4 was traced to ngspice's KLU solver (design notes, array over mismatch). On commit 82bbd12, `make array-mismatch` took 17 min 42 s with six jobs. The discriminator's threshold spread from 1.79 fC to 3.48 fC over eight samples at tt, inside that target's 1 fC to 3.5 fC. The array classified every event right in seven samples (their saved records scored against that commit's scenario), and in the eighth ngspice stopped at 9.7 us on a time step too small, so that sample counts as failed and the array row over mismatch is unmet there. It was not run again on the channel of the noise step. The design notes keep the attempts.
+Over eight mismatch samples at tt the array classified all 18 events right with every trim bit loaded, in the nominal run and in every sample (`signoff sim benches/array_mismatch.toml array --corner tt --samples 8 -j 3` on commit 86af8de, 879 s to 1,437 s a sample while other runs shared the machine). On the discriminator before, with res_xhigh_po, sample 3 stopped at 13.75 us after sqrt errors in a follower resistor's body, which the res_high_po resistors removed (design notes). `make array-mismatch` also runs the disc bench and a trimmed variant of the array (benches/array_trimmed.sp) over the same samples; neither was run to the end on this discriminator. signoff does not judge the row array_mismatch from these runs, since every sample gave the same count and the bench prints no analog figure beside it.
 
-The whole `.ci/run` of commit b36a321 took 10 min 56 s on this machine's 8 cores with an empty HOME, 555 s of it for the channel's rows and 57 s for its five faults. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,232 devices. On commit f4bfaf4's core the merged netlist gave 1219.5 e of ENC at tt against 1213.3 e from Magic's full netlist, which was not compared again on the new core.
+The whole `.ci/run` of commit 4b30cf2 took 30 min 15 s on this machine's 8 cores with an empty HOME, 1,553 s of it for the channel's 55 rows and 151 s for its seven faults, and ended SIGNOFF OPEN for the channel (the pending spread row) and SIGNOFF PASS for the core. That is over the issue's 30 minutes: the array's three transients and the trim search's 30 samples take most of it (design notes, CI time). Before the discriminator step, the run of commit b36a321 took 10 min 56 s. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,232 devices. On commit f4bfaf4's core the merged netlist gave 1219.5 e of ENC at tt against 1213.3 e from Magic's full netlist, which was not compared again on the new core.
 
 Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges and the poly-coefficient bench, and doc/design_notes.md keeps its table.
 
-Every part of the specification is built. signoff/pending holds the array row and the array's trim-load row of the discriminator step, which are open, so `signoff run signoff/channel.toml` ends SIGNOFF OPEN until they are met. doc/design_notes.md keeps the design failures, the attempts on the peaking time and on the noise, and the array's run times, and doc/design_review.rst the review table.
+Every part of the specification is built. signoff/pending holds the untrimmed threshold's spread over mismatch (trim_untrimmed_spread), which is missed, so `signoff run signoff/channel.toml` ends SIGNOFF OPEN until it is met. doc/design_notes.md keeps the design failures, the attempts on the peaking time and on the noise, and the array's run times, and doc/design_review.rst the review table.
 
 ## Using it
 

@@ -323,6 +323,24 @@ Fix: the discriminator's five resistors are res_high_po, whose kit model is a pl
 
 The guesses were regenerated (make nodeset), since the old ones named the res_xhigh_po bodies' inner nodes, and the hold fault's patch was rebased on the new netlist. On the discriminator alone the figures at tt did not move at the trim search's resolution: trim_sweep read the same middle threshold (2.058 fC), step (0.105 fC) and range (1.57 fC, 1.465 fC), and the disc bench the same threshold, walk, follower offsets and hold shift (`signoff sim signoff/channel.toml trim_sweep --corner tt,slow,fast` and `disc --corner tt` on the change before commit 86af8de). At slow the largest step fell from 0.155 fC to 0.145 fC, and at fast the range grew from 1.14 fC and 1.075 fC to 1.19 fC and 1.135 fC, since res_high_po moves less with the corner.
 
+### Array over mismatch with the linear resistors
+
+`signoff sim benches/array_mismatch.toml array --corner tt --samples 8 -j 3` on commit 86af8de (the discriminator of today's netlist) classified all 18 events right with 0 trim load errors in the nominal run and in all eight samples, sample 3 included, with no sqrt, time step or error message in any log. The analysis times were 879 s to 1,437 s a sample (4,933 to 5,302 points), the longer ones while a clean-clone CI run shared the eight cores. signoff does not judge the row array_mismatch from it, as before: every sample gave the same count, and the bench prints no analog figure beside it. The trimmed variant and the disc runs over the eight samples were not run on this discriminator.
+
+### Untrimmed spread over mismatch
+
+The clean-clone CI run of commit 86af8de failed one row, trim_untrimmed_spread: over 30 samples at tt the untrimmed threshold read a mean of 2.128 fC and a sigma of 0.372 fC, so mean plus three sigma is 3.245 fC against 3.1 fC (codes 8 to 23 trimmed every sample within -0.037 fC to +0.046 fC of 2.0 fC). On commit 32a2c64, with res_xhigh_po, the same row read a mean of 2.114 fC, a sigma of 0.262 fC and 2.898 fC.
+
+The resistors themselves hardly bear on the threshold. Their body mismatch is 0.57 % for Xrh and 0.11 % for Xrv as res_high_po against 0.76 % and 0.64 % as res_xhigh_po (the kit's coefficients over the root of the area), about 0.015 fC of a 2 fC threshold. The comparator pair (Xh1, Xh2, 10 um2), the follower pair (Xfa1, Xfa2, 10 um2) and the follower's nA mirror and transconductor, a few millivolts each at the input against 10 mV/fC, make up the spread. A different model on a few instances changes the order of the kit's random draws, so the 30 samples of the two runs are different draws of the same devices. A run with only Xfr1 and Xfr2 as res_high_po and the other three resistors as before (`signoff sim signoff/channel.toml trim --corner tt --samples 30` by hand, guesses of the changed resistors' inner nodes left out) read a mean of 2.049 fC and a sigma of 0.336 fC (3.057 fC, met), and its 30 thresholds correlate with those of commit 32a2c64 by 0.18 only, against 0.96 between two runs that changed device sizes alone. The sigma of the population lies near 0.3 fC, and the row sits at its limit with either resistor.
+
+| attempt | change | mean | sigma | mean + 3 sigma | run |
+|---|---|---|---|---|---|
+| 1 | discriminator resistors as res_high_po | 2.128 fC | 0.372 fC | 3.245 fC | clean-clone CI run of commit 86af8de |
+| 2 | as 1, comparator pair 40/1 um (four times the area, same W/L) | 2.475 fC | 0.300 fC | 3.374 fC | `signoff sim signoff/channel.toml trim --corner tt --samples 30` by hand on the change |
+| 3 | as 1, comparator pair 80/0.5 um (four times the area and width) | 2.847 fC | 0.313 fC | 3.785 fC | as 2 |
+
+The larger pairs cut the sigma by about a fifth, which leaves the comparator pair at roughly half of the spread's power, but they raised the mean: with more gm against the 9.5 kohm degeneration, a larger share of the vth current's drop reaches the input, and at 80/0.5 um the step grew from 0.105 fC to 0.13 fC to 0.17 fC. Neither was kept. The row stays in signoff/pending with 3.245 fC. What is left to try is a larger follower pair, which loads the follower's nA output, and a larger comparator pair with its threshold resistor scaled down to hold the mean, which the trim step and the hysteresis follow.
+
 ### Flow out of hold buffers
 
 In the clean-clone CI run of commit 40521f2 the logic's flow stopped in clock-tree repair with RSZ-0060 (maximum buffer count). The register's reset value had changed to 0, and the hold repair could not lift a few paths from 79 ps to its 100 ps margin before it reached the limit of 20 % more cells. The repair now aims 50 ps above zero (HOLD_SLACK_MARGIN in flow/config.mk), and the flow read 26.75 ns of setup slack, 0.048 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow --corner tt`). The rows still judge the hold slack against zero.
@@ -568,5 +586,7 @@ No fix is committed. The circuit is not the cause, and no sample fails on this c
 Later, with the held and trimmed discriminator, KLU stopped the array again and was taken out of the array decks (commit 32a2c64), and a far iterate at a comparator edge stopped one sample with Sparse too, after which the discriminator's resistors became res_high_po (Held baseline, threshold trim and configuration register: Mismatch sample 3 stopped on a far Newton iterate).
 
 ## CI time
+
+With the held, trimmed discriminator, the register and the array at reltol 1e-3, the clean-clone `.ci/run` of commit 86af8de took 39 min 31 s on this machine's 8 cores with an empty HOME, while the array over mismatch and trim runs shared them: 2,031 s for the channel's 55 rows and 199 s for its seven faults, after the tests; the core's configuration did not run, since the channel's run failed one row (trim_untrimmed_spread, below). The run of commit 32a2c64 had taken 71 min 37 s, 1,215 s of it in the faults check, where the hold fault ran the disc bench's 150 us transients; that fault is now judged by the hold bench (disc_hold_shift_alone). Summed over each bench's runs (first to last file of each run folder, so with the waits for cores of a loaded machine), the spec check took 15,490 s: array 4,221 s (three transients of 1,353 s to 1,428 s), trim 2,078 s (31 runs, about 67 s each: one channel pulse run and 33 short transients of the discriminator alone), function 1,536 s, linearity 1,430 s, disc 1,396 s, steady 1,163 s, pulse 884 s, trim_sweep 675 s, rate 463 s, flow 418 s and hold 286 s. The array and the trim search alone are 40 % of it. The run of commit 4b30cf2, which changed the pending list and the trim scripts' shared constants, gave the same values in 30 min 15 s, 1,553 s for the rows (array transients of 1,024 s, 1,068 s and 1,026 s at tt, slow and fast) and 151 s for the faults, with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core, while a 30-sample trim run shared the machine for its first 20 minutes. The issue's 30 minutes are missed by 15 s. What would bring the run well under them is a shorter array transient (Array transient too slow with the new discriminator, above) and fewer or shorter trial transients in the trim search.
 
 The clean-clone `.ci/run` of commit b36a321, after the noise step, took 10 min 56 s on this machine's 8 cores with an empty HOME, 555 s of it for the channel's 44 rows and 57 s for its five faults. The runs of commits 2cf0bb6, df24a5c and 10072db took 9 min 40 s, 9 min 4 s and 8 min 31 s with the same figures. The new poly_tc bench adds two pulse and two noise runs, about 11 s of CPU a corner, and the gain and return rows over mismatch add 16 pulse runs. The array transients took 7 min 35 s, 7 min 14 s and 7 min 43 s at tt, slow and fast (ngspice's own analysis time). Before it, the clean-clone `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's 39 rows and 38 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit 82bbd12 took 10 min 23 s. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
