@@ -338,8 +338,9 @@ The resistors themselves hardly bear on the threshold. Their body mismatch is 0.
 | 1 | discriminator resistors as res_high_po | 2.128 fC | 0.372 fC | 3.245 fC | clean-clone CI run of commit 86af8de |
 | 2 | as 1, comparator pair 40/1 um (four times the area, same W/L) | 2.475 fC | 0.300 fC | 3.374 fC | `signoff sim signoff/channel.toml trim --corner tt --samples 30` by hand on the change |
 | 3 | as 1, comparator pair 80/0.5 um (four times the area and width) | 2.847 fC | 0.313 fC | 3.785 fC | as 2 |
+| 4 | as 2, Xrv 0.69/645 um (304 kohm, 2 uA at vth = 1.2 V) | 2.192 fC | 0.308 fC | 3.116 fC | as 2 |
 
-The larger pairs cut the sigma by about a fifth, which leaves the comparator pair at roughly half of the spread's power, but they raised the mean: with more gm against the 9.5 kohm degeneration, a larger share of the vth current's drop reaches the input, and at 80/0.5 um the step grew from 0.105 fC to 0.13 fC to 0.17 fC. Neither was kept. The row stays in signoff/pending with 3.245 fC. What is left to try is a larger follower pair, which loads the follower's nA output, and a larger comparator pair with its threshold resistor scaled down to hold the mean, which the trim step and the hysteresis follow.
+The larger pairs cut the sigma by about a fifth, which leaves the comparator pair at roughly half of the spread's power, but they raised the mean: with more gm against the 9.5 kohm degeneration, a larger share of the vth current's drop reaches the input, and at 80/0.5 um the step grew from 0.105 fC to 0.13 fC to 0.17 fC. Neither was kept. In attempt 4 a 25 % longer Xrv lowered the vth current by a fifth and the mean by 0.28 fC only, so about 1.4 fC of the threshold follows the vth current and about 1.1 fC does not (the larger pair's own offset and its delay at the trip). It missed by 0.016 fC. On the same change the disc, hold and trim_sweep benches met every row at tt, slow and fast (`signoff sim signoff/channel.toml disc hold trim_sweep --corner tt,slow,fast` by hand): hold shift -0.48 mV to -0.68 mV, walk 361 ns at tt, largest step 0.115 fC at tt and 0.205 fC at slow (the row holds the step at tt), monotonic at every corner. It was not kept either, since a longer Xrv that would centre the mean (about 720 um, by the slope above) leaves the threshold less under the vth pin, and the array over mismatch would have to run again on it, which did not fit in this step. The row stays in signoff/pending with 3.245 fC. What is left to try is a larger follower pair, which loads the follower's nA output, and a larger comparator pair with its threshold resistor scaled down to hold the mean, which the trim step and the hysteresis follow.
 
 ### Flow out of hold buffers
 
