@@ -80,7 +80,7 @@ The discriminator holds its baseline for about 7 us after each hit, has about 6 
 | trim bits at the discriminators after the serial load (array_trim_load) | 0 | 0 | 0 | 0 | extracted core, logic in Icarus |
 | logic bench with the register's reference model (logic_bench) | 0 failures | 0 | | | RTL |
 
-The logic's flow with the register met timing with 26.75 ns of setup slack and 0.048 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow --corner tt` on commit after 9996955, with the hold repair aimed 50 ps above zero, since at 100 ps it ran out of buffers in the clean-clone CI run of commit 40521f2). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift_alone, -18.1 mV at slow) and the configuration chain shifting the wrong way (caught by logic_bench), both in the clean-clone CI run of commit 86af8de. The array transient now runs with ngspice's Sparse solver and a relative tolerance of 1e-3 (KLU stopped it, and at 1e-4 it took more than 30 minutes), and in that CI run it classified all 18 events right with every trim bit loaded at tt, slow and fast, in 17 to 18 minutes each with the machine's eight cores busy (clean-clone CI run of commit 4b30cf2). The issue's goal of one array transient under 10 minutes on one thread is missed: the committed deck took 1,040 s at tt with two other runs on the machine, and the best run with every event right, 781 s, took solver options that were not kept. One row is missed and stands in signoff/pending: the untrimmed threshold's mean plus three sigma over 30 samples reads 3.24 fC against 3.1 fC, after the change of resistor type redrew the samples (sigma 0.37 fC against 0.26 fC before, with the same devices). The design notes keep the attempts on both.
+The logic's flow with the register met timing with 26.75 ns of setup slack and 0.048 ns of hold slack and no routing violation (`signoff sim signoff/channel.toml flow --corner tt` on commit after 9996955, with the hold repair aimed 50 ps above zero, since at 100 ps it ran out of buffers in the clean-clone CI run of commit 40521f2). Two faults were added: the hold switch with both devices on one phase (caught by disc_hold_shift_alone, -18.1 mV at slow) and the configuration chain shifting the wrong way (caught by logic_bench), both in the clean-clone CI run of commit 86af8de. The array transient now runs with ngspice's Sparse solver and a relative tolerance of 1e-3 (KLU stopped it, and at 1e-4 it took more than 30 minutes), and in that CI run it classified all 18 events right with every trim bit loaded at tt, slow and fast, in 14.5 to 15.5 minutes each with the machine's eight cores busy (clean-clone CI run of commit 6a5c171). The issue's goal of one array transient under 10 minutes on one thread is missed: the committed deck took 1,040 s at tt with two other runs on the machine, and the best run with every event right, 781 s, took solver options that were not kept. One row is missed and stands in signoff/pending: the untrimmed threshold's mean plus three sigma over 30 samples reads 3.24 fC against 3.1 fC, after the change of resistor type redrew the samples (sigma 0.37 fC against 0.26 fC before, with the same devices). The design notes keep the attempts on both.
 
 The five planted faults of the channel were each caught in the same run: four N-fold copies in place of five (gain 7.33 mV/fC at slow, and 7.30 mV/fC in the model's gain row), Mf1's well on vdd (return 13.0 % at slow), the opamp input pairs back at 20/0.5 um (ENC 1267 e at fast against the 1200 e row) and the pile-up window's counter one bit short (747 failures of the logic bench).
 
@@ -102,13 +102,13 @@ Figures that no row holds, with the extracted core. The testmode, margins and su
 | output excursion at the hit edge of a near-threshold charge, vth = 1.2 V | 2.90 fC | 2.91 fC | 2.88 fC | disc |
 | time walk, threshold to 60 fC | 352 ns | 435 ns | 280 ns | disc |
 | pulse-pair resolving time, 20 fC | 1.2 us | 1.4 us | 1.0 us | disc |
-| one array transient on one thread, in CI | 17 min 4 s | 17 min 48 s | 17 min 6 s | array |
+| one array transient on one thread, in CI | 14 min 56 s | 15 min 13 s | 14 min 37 s | array |
 
 The test-mode row is judged at tt, where it reads 0.30 %. At slow the test-mode reading with the detector attached lies 29 % from the detector path (14 % on commit f4bfaf4). About 12 % is the MIM corner of the drawn 0.5 pF, and the rest comes from the bench's fast cal ramp, whose holes push the CSA output below the cascode's range at slow since x was raised. With cal ramped over 600 us it reads 13.9 % (design notes).
 
 Over eight mismatch samples at tt the array classified all 18 events right with every trim bit loaded, in the nominal run and in every sample (`signoff sim benches/array_mismatch.toml array --corner tt --samples 8 -j 3` on commit 86af8de, 879 s to 1,437 s a sample while other runs shared the machine). On the discriminator before, with res_xhigh_po, sample 3 stopped at 13.75 us after sqrt errors in a follower resistor's body, which the res_high_po resistors removed (design notes). `make array-mismatch` also runs the disc bench and a trimmed variant of the array (benches/array_trimmed.sp) over the same samples; neither was run to the end on this discriminator. signoff does not judge the row array_mismatch from these runs, since every sample gave the same count and the bench prints no analog figure beside it.
 
-The whole `.ci/run` of commit 4b30cf2 took 30 min 15 s on this machine's 8 cores with an empty HOME, 1,553 s of it for the channel's 55 rows and 151 s for its seven faults, and ended SIGNOFF OPEN for the channel (the pending spread row) and SIGNOFF PASS for the core. That is over the issue's 30 minutes: the array's three transients and the trim search's 30 samples take most of it (design notes, CI time). Before the discriminator step, the run of commit b36a321 took 10 min 56 s. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,232 devices. On commit f4bfaf4's core the merged netlist gave 1219.5 e of ENC at tt against 1213.3 e from Magic's full netlist, which was not compared again on the new core.
+The whole `.ci/run` of commit 6a5c171 took 26 min 58 s on this machine's 8 cores with an empty HOME and no other work on them, 1,339 s of it for the channel's 55 rows and 163 s for its seven faults, and ended SIGNOFF OPEN for the channel (the pending spread row) and SIGNOFF PASS for the core. The run of commit 4b30cf2, with a trim run beside it for 20 minutes, took 30 min 15 s. The margin under the issue's 30 minutes is small: the array's three transients and the trim search's 30 samples take most of it (design notes, CI time). Before the discriminator step, the run of commit b36a321 took 10 min 56 s. The benches simulate Magic's extraction of the core with each group of parallel fingers merged into one device (layout/merge_fingers.py), which keeps a channel run near its schematic time. Magic's own netlist has 1,232 devices. On commit f4bfaf4's core the merged netlist gave 1219.5 e of ENC at tt against 1213.3 e from Magic's full netlist, which was not compared again on the new core.
 
 Because vddp reaches the input at about 53 fC per mV, the ENC limit allows only a few microvolts rms of vddp noise in the shaper band. The output baseline sits at vref plus the chain's offset. doc/datasheet.md gives the channel's pins, conditions and main curves. `make crossings` runs the shortest benches at the crossings of the corner ranges and the poly-coefficient bench, and doc/design_notes.md keeps its table.
 

@@ -588,6 +588,6 @@ Later, with the held and trimmed discriminator, KLU stopped the array again and 
 
 ## CI time
 
-With the held, trimmed discriminator, the register and the array at reltol 1e-3, the clean-clone `.ci/run` of commit 86af8de took 39 min 31 s on this machine's 8 cores with an empty HOME, while the array over mismatch and trim runs shared them: 2,031 s for the channel's 55 rows and 199 s for its seven faults, after the tests; the core's configuration did not run, since the channel's run failed one row (trim_untrimmed_spread, below). The run of commit 32a2c64 had taken 71 min 37 s, 1,215 s of it in the faults check, where the hold fault ran the disc bench's 150 us transients; that fault is now judged by the hold bench (disc_hold_shift_alone). Summed over each bench's runs (first to last file of each run folder, so with the waits for cores of a loaded machine), the spec check took 15,490 s: array 4,221 s (three transients of 1,353 s to 1,428 s), trim 2,078 s (31 runs, about 67 s each: one channel pulse run and 33 short transients of the discriminator alone), function 1,536 s, linearity 1,430 s, disc 1,396 s, steady 1,163 s, pulse 884 s, trim_sweep 675 s, rate 463 s, flow 418 s and hold 286 s. The array and the trim search alone are 40 % of it. The run of commit 4b30cf2, which changed the pending list and the trim scripts' shared constants, gave the same values in 30 min 15 s, 1,553 s for the rows (array transients of 1,024 s, 1,068 s and 1,026 s at tt, slow and fast) and 151 s for the faults, with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core, while a 30-sample trim run shared the machine for its first 20 minutes. The issue's 30 minutes are missed by 15 s. What would bring the run well under them is a shorter array transient (Array transient too slow with the new discriminator, above) and fewer or shorter trial transients in the trim search.
+With the held, trimmed discriminator, the register and the array at reltol 1e-3, the clean-clone `.ci/run` of commit 86af8de took 39 min 31 s on this machine's 8 cores with an empty HOME, while the array over mismatch and trim runs shared them: 2,031 s for the channel's 55 rows and 199 s for its seven faults, after the tests; the core's configuration did not run, since the channel's run failed one row (trim_untrimmed_spread, below). The run of commit 32a2c64 had taken 71 min 37 s, 1,215 s of it in the faults check, where the hold fault ran the disc bench's 150 us transients; that fault is now judged by the hold bench (disc_hold_shift_alone). Summed over each bench's runs (first to last file of each run folder, so with the waits for cores of a loaded machine), the spec check took 15,490 s: array 4,221 s (three transients of 1,353 s to 1,428 s), trim 2,078 s (31 runs, about 67 s each: one channel pulse run and 33 short transients of the discriminator alone), function 1,536 s, linearity 1,430 s, disc 1,396 s, steady 1,163 s, pulse 884 s, trim_sweep 675 s, rate 463 s, flow 418 s and hold 286 s. The array and the trim search alone are 40 % of it. The run of commit 4b30cf2, which changed the pending list and the trim scripts' shared constants, gave the same values in 30 min 15 s, 1,553 s for the rows (array transients of 1,024 s, 1,068 s and 1,026 s at tt, slow and fast) and 151 s for the faults, with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core, while a 30-sample trim run shared the machine for its first 20 minutes. The run of commit 6a5c171, with no other work on the machine, gave the same values in 26 min 58 s: 1,339 s for the rows (array transients of 896 s, 913 s and 877 s) and 163 s for the faults. So the run is under the issue's 30 minutes on an idle machine and over them with other work beside it. What would bring it well under them is a shorter array transient (Array transient too slow with the new discriminator, above) and fewer or shorter trial transients in the trim search.
 
 The clean-clone `.ci/run` of commit b36a321, after the noise step, took 10 min 56 s on this machine's 8 cores with an empty HOME, 555 s of it for the channel's 44 rows and 57 s for its five faults. The runs of commits 2cf0bb6, df24a5c and 10072db took 9 min 40 s, 9 min 4 s and 8 min 31 s with the same figures. The new poly_tc bench adds two pulse and two noise runs, about 11 s of CPU a corner, and the gain and return rows over mismatch add 16 pulse runs. The array transients took 7 min 35 s, 7 min 14 s and 7 min 43 s at tt, slow and fast (ngspice's own analysis time). Before it, the clean-clone `.ci/run` of commit 61950a7 took 10 min 9 s on this machine's 8 cores, 533 s of it for the channel's 39 rows and 38 s for its four faults, with the model, logic, flow, disc and array benches in. The run of commit 82bbd12 took 10 min 23 s. The run of commit ee30d50, with the first discriminator, took 7 min 44 s. Before the third step, the clean-clone `.ci/run` of commit b6a76cf took 10 min 21 s on this machine's 8 cores, of which the channel's rows took 570 s and the core's configuration under a minute. The run of commit 4da644e took 9 min 44 s with 532 s for the channel's rows. The three 1 ms ramp runs of the function bench take about 95 s each.
