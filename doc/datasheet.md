@@ -163,23 +163,23 @@ The threshold step is the vth current through a 243 kohm resistor, mirrored into
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
-| threshold at code 16, vth = 1.2 V | 2.22 | 2.06 | 1.91 | fC |
-| trim range below and above code 16 | 2.19, 1.95 | 1.57, 1.47 | 1.14, 1.08 | fC |
-| largest step between neighbouring codes | 0.155 | 0.105 | 0.075 | fC |
+| threshold at code 16, vth = 1.2 V | 2.19 | 2.06 | 1.92 | fC |
+| trim range below and above code 16 | 2.09, 1.88 | 1.57, 1.47 | 1.19, 1.13 | fC |
+| largest step between neighbouring codes | 0.145 | 0.105 | 0.085 | fC |
 | codes whose threshold is not above the code below | 0 | 0 | 0 | |
 | hold length | 6.71 | 6.73 | 6.57 | us |
-| held level 5 us after 60 fC, against its level before | -0.58 | -0.53 | -0.54 | mV |
-| held level 5 us after one 60 fC charge from rest, discriminator alone | -0.58 | -0.54 | -0.51 | mV |
+| held level 5 us after 60 fC, against its level before | -0.56 | -0.55 | -0.57 | mV |
+| held level 5 us after one 60 fC charge from rest, discriminator alone | -0.57 | -0.54 | -0.54 | mV |
 | 3 fC 5 us after 60 fC | one hit, one peak | one hit, one peak | one hit, one peak | |
-| follower against the resting level, idle | -0.35 | -0.66 | -1.00 | mV |
-| follower against the resting level, after six 60 fC charges at 50 kHz | -0.50 | -0.84 | -1.32 | mV |
+| follower against the resting level, idle | -0.36 | -0.66 | -0.96 | mV |
+| follower against the resting level, after six 60 fC charges at 50 kHz | -0.52 | -0.84 | -1.28 | mV |
 | charge near threshold with 2 mV rms of noise, charges with two or more hit edges | 0 | 0 | 0 | |
-| time walk, 4 fC to 60 fC | 428 | 347 | 276 | ns |
+| time walk, 4 fC to 60 fC | 435 | 352 | 280 | ns |
 | pulse-pair resolving time, 20 fC | 1.4 | 1.2 | 1.0 | us |
 
-The threshold here is the smallest charge that gives a hit, from the trim bench, which drives the discriminator alone with the channel's own response and gain from a pulse run of the same corner (benches/trim.py). The trim range and monotonicity are from the trim_sweep bench, which steps every code, codes 0 to 16 at vth = vdd so that code 0 still trips on a positive charge. The hold figures are from the disc bench (whose second channel runs 60 fC at 50 kHz and then 3 fC 5 us after the last charge) and from the hold bench (charges stepped from 1.5 fC to 2.5 fC in 0.05 fC with seeded noise, and a start from an operating point with the hold node at vdd, after which the held level settles within 2 mV in 138 us to 156 us). Each figure is from the clean-clone CI run of commit 32a2c64 (extracted core), where the discriminator was the same as now, except the held level after one charge from rest, which is from `signoff sim signoff/channel.toml hold --corner tt,slow,fast` on commit after fc357d7.
+The threshold here is the smallest charge that gives a hit, from the trim bench, which drives the discriminator alone with the channel's own response and gain from a pulse run of the same corner (benches/trim.py). The trim range and monotonicity are from the trim_sweep bench, which steps every code, codes 0 to 16 at vth = vdd so that code 0 still trips on a positive charge. The hold figures are from the disc bench (whose second channel runs 60 fC at 50 kHz and then 3 fC 5 us after the last charge) and from the hold bench (charges stepped from 1.5 fC to 2.5 fC in 0.05 fC with seeded noise, and a start from an operating point with the hold node at vdd, after which the held level settles within 2 mV in 138 us to 156 us). Each figure is from the clean-clone CI run of commit 6a5c171, with the extracted core and the discriminator's resistors as res_high_po; the disc, hold and trim benches drive the discriminator's schematic.
 
-Over 30 fixed-seed mismatch samples at tt, the threshold at code 16 spreads from 1.67 fC to 2.70 fC (mean 2.11 fC, sigma 0.26 fC, so four sigma is 1.05 fC, inside the range at tt). The range in fC shrinks with the gain at fast, where four sigma scaled by the gain (about 0.97 fC) still fits. The trim search brings every sample within -0.048 fC to +0.051 fC of 2.0 fC, with codes 9 to 19, and in every sample a charge one step above the trimmed threshold gives a hit and one step below gives none (trim bench, 30 samples at tt, in the clean-clone CI run of commit 32a2c64).
+Over 30 fixed-seed mismatch samples at tt, the threshold at code 16 spreads from 1.25 fC to 2.82 fC (mean 2.13 fC, sigma 0.37 fC). Mean plus three sigma is 3.24 fC, which misses the project's limit of 3.1 fC (an open item), and four sigma (1.49 fC) exceeds the range above code 16 at tt (1.47 fC); on the draws before the resistor change the sigma read 0.26 fC (design notes). Every one of the 30 samples was still trimmed: the search brings each within -0.037 fC to +0.046 fC of 2.0 fC, with codes 8 to 23, and in every sample a charge one step above the trimmed threshold gives a hit and one step below gives none (trim bench, 30 samples at tt, in the clean-clone CI run of commit 6a5c171).
 
 A pile-up of two large charges within the hold is held only for the first one's 7 us. After that the follower tracks the second pulse at its slew rate, as before the hold, and recovers within a few microseconds.
 
@@ -226,7 +226,7 @@ The tester changes cfg_enable and cfg_data within 20 ns after a falling edge of 
 
 The logic goes through the kit's OpenROAD flow on sky130_fd_sc_hd with a 100 ns clock and a 5 % derate, with array_logic as the top. Synthesis gives 725 cells, 249 of them flip-flops, placed on a 170 um by 170 um die at 35 % utilization. The worst setup slack is 26.75 ns and the worst hold slack 0.048 ns over the slow and fast views, with no routing violation, with the hold repair aimed 50 ps above zero. The worst setup path runs from cfg_enable, which the tester changes after the falling edge, to the active register. The figures come from `signoff sim signoff/channel.toml flow --corner tt`, which took 4 min 43 s, and not yet from a CI run. The kit has no Liberty view at the specification's slow and fast corners, so the flow times ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, both harsher than the corners.
 
-In the array bench the logic runs in Icarus through ngspice's d_cosim, with the eight channels and discriminators as transistors. The scenario holds isolated charges from 4 fC to 60 fC, pairs 3 us, 5 us and 8 us apart on one channel, two charges inside one time over threshold (10 fC 1.5 us apart and 20 fC 2 us apart), simultaneous charges on all eight channels, and a channel with 60 fC at 50 kHz that takes 4 fC between two of its pulses. Every event was classified as the scenario expects at slow, tt and fast in the CI run of commit b36a321, on the discriminator before the hold and trim. The scenario now also loads a trim pattern through the register after reset and puts 3 fC 5 us after 60 fC on channel 0, and with the new discriminator the array transient does not finish within signoff's 30 minutes, so the array rows are open (design notes). A pair 3 us or 2 us apart can fall inside one time over threshold, where it is flagged once as one event with two peaks, and the scenario takes either outcome.
+In the array bench the logic runs in Icarus through ngspice's d_cosim, with the eight channels and discriminators as transistors. The scenario holds isolated charges from 4 fC to 60 fC, pairs 3 us, 5 us and 8 us apart on one channel, two charges inside one time over threshold (10 fC 1.5 us apart and 20 fC 2 us apart), simultaneous charges on all eight channels, and a channel with 60 fC at 50 kHz that takes 4 fC between two of its pulses. The scenario also loads a trim pattern through the register after reset and puts 3 fC 5 us after 60 fC on channel 0. All 18 events were classified as the scenario expects, with every trim bit at its loaded level, at slow, tt and fast in the clean-clone CI run of commit 6a5c171, and at tt in the nominal run and eight mismatch samples (`signoff sim benches/array_mismatch.toml array --corner tt --samples 8` on commit 86af8de, the same netlists). One array transient takes about 15 minutes on one thread at reltol 1e-3. A pair 3 us or 2 us apart can fall inside one time over threshold, where it is flagged once as one event with two peaks, and the scenario takes either outcome.
 
 ## Layout of the CSA core
 
