@@ -24,12 +24,12 @@ TRIM_MARGIN = 0.2  # of the supply, within which a trim pin must lie of its rail
 TRIM_MIDDLE = 16
 
 Event = namedtuple("Event", "flag first last charges", defaults=(1,))
+Output = namedtuple("Output", "flag time")
 
 
 def trim_word(code):
     """The trim pins' two's complement word of a code counted from 0, middle at TRIM_MIDDLE."""
     return code ^ TRIM_MIDDLE
-Output = namedtuple("Output", "flag time")
 
 
 # LOGIC WAVEFORMS

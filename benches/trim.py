@@ -503,7 +503,8 @@ def run_hold(settings, rest, grid, shape):
     data = measure.load(str(directory), "powerup.txt", "v(xdisc.base)", "v(xdisc.hold)")
     figures.update(powerup_figures(data["time"], data["v(xdisc.base)"], rest, data["v(xdisc.hold)"], vdd))
 
-    # One large charge from rest, on the unit shape that the power-up run left in shape.txt.
+    # One large charge from rest on the unit shape.
+    shape_file(directory / "shape.txt", grid, shape)
     deck = disc_deck(settings, rest, VTH_DESIGN).replace("Vamp amp 0 0", f"Vamp amp 0 {LARGE_FC:g}")
     deck += "\n".join([
         ".control", f"tran 20n {CHARGE_START + HOLD_SHIFT_DELAY + 0.5e-6:g}", "set wr_singlescale",
