@@ -27,7 +27,7 @@ Every figure in the first table comes from the whole run `signoff run signoff/ch
 | charge gain | 8 to 12 mV/fC | 10.19 | 9.13 | 10.99 | extracted core | met |
 | INL, 1 fC to 60 fC | at most 1 % | 0.054 % | 0.192 % | 0.073 % | extracted core | met |
 | return 7 us after 60 fC | at most 1 % of peak | 0.118 % | 0.132 % | 0.153 % | extracted core | met |
-| test-mode gain against detector gain | at most 3 % | 0.301 % | | | extracted core | met |
+| test-mode gain on a bare input against the detector gain with 50 pF | at most 3 % | +7.27 % (0.30 % with the detector attached) | | | extracted core | missed |
 | idle power | at most 1.6 mW | 1.211 mW | | | extracted core | met |
 | 20 fC through the whole channel from a 10 us supply ramp | 160 mV to 240 mV | 204.3 mV | 183.2 mV | 220.2 mV | extracted core | met |
 | CSA loop phase margin, bare and 50 pF | at least 45 deg | 103.6, 97.9 deg | 102.4, 100.0 deg | 105.4, 97.1 deg | extracted core | met |
@@ -75,7 +75,7 @@ The discriminator holds its baseline for about 7 us after each hit, has about 6 
 | untrimmed threshold over 30 samples, mean and three sigma (trim_untrimmed_spread) | 0.85 fC to 3.1 fC | 1.01 fC to 3.24 fC, missed and pending | | | discriminator on the channel's pulse shape |
 | trimmed threshold over 30 samples against 2.0 fC (trim_trimmed_threshold) | within 0.25 fC | -0.037 fC to +0.046 fC | | | discriminator on the channel's pulse shape |
 | charges one step either side of the trimmed threshold that give the wrong answer (trim_step_check) | 0 | 0 in 30 samples | | | discriminator on the channel's pulse shape |
-| largest step between neighbouring trim codes (trim_step) | at most 0.2 fC at tt | 0.105 fC | | | discriminator on the channel's pulse shape |
+| largest step between neighbouring trim codes, codes 0 to 16 at vth = vdd and 16 to 31 at vth = 1.2 V (trim_step) | at most 0.2 fC at tt | 0.105 fC | | | discriminator on the channel's pulse shape |
 | trim codes not above the code below (trim_monotonic) | 0 | 0 | 0 | 0 | discriminator on the channel's pulse shape |
 | trim bits at the discriminators after the serial load (array_trim_load) | 0 | 0 | 0 | 0 | extracted core, logic in Icarus |
 | logic bench with the register's reference model (logic_bench) | 0 failures | 0 | | | RTL |

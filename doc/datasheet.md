@@ -159,13 +159,14 @@ array8 holds eight slices and eight discriminators on one bias cell, whose refer
 
 Each discriminator compares its channel's output with the output's own resting level, held by a baseline follower, less a threshold step set by vth and the channel's trim code. The follower charges a 1.8 pF capacitor from a nA transconductor at about 8 mV/us in both directions, so it settles on the resting level between pulses and not on the average (40 mV below the resting level at 50 kHz of 60 fC, steady bench). A hit starts a one-shot of about 7 us that opens a switch between the follower and the capacitor, so the baseline is held through the pulse and a small charge that follows a large one meets the same threshold. The one-shot ends a fixed time after the hit's start and is not restarted while hit stays high. The hit comparator has about 5 mV of hysteresis (five trim steps), which keeps a charge near threshold from giving more than one hit with the output's noise. The peak comparator sees the output through a 1 pF and 200 kohm differentiator and changes state where the slope turns, so a second pulse inside one time over threshold gives a second peak edge. Both outputs are full-swing CMOS levels.
 
-The threshold step is the vth current through a 243 kohm resistor, mirrored into a 9.5 kohm resistor between the sources of the comparator pair (both res_high_po of one width, so their ratio holds at the corners), plus a binary current DAC that the trim word steers between the two sources: five PMOS sources of 1, 2, 4, 8 and 16 fingers of 0.42/16 um, each with its own pair of steering switches. The trim word on the pins is two's complement, -16 to +15, so all pins low is the middle. The tables number the codes from 0 to 31 as the word plus 16, so code 16 is the middle (word 0), and a larger code gives a higher threshold. The trim pins are logic inputs, driven by the array logic's configuration register.
+The threshold step is the vth current through a 243 kohm resistor, mirrored into a 9.5 kohm resistor between the sources of the comparator pair (both res_high_po of one width, so their ratio holds at the corners), plus a binary current DAC that the trim word steers between the two sources: five PMOS sources of 1, 2, 4, 8 and 16 fingers of 0.42/16 um, each with its own pair of steering switches. The trim word on the pins is two's complement, -16 to +15, so all pins low is the middle. The tables number the codes from 0 to 31 as the word plus 16, so code 16 is the middle (word 0), and a larger code gives a higher threshold. At vth = 1.2 V, codes 0 and 1 (words -16 and -15) leave hit high with no charge at slow, because their threshold lies inside the hit comparator's hysteresis, so they are not usable there. The trim pins are logic inputs, driven by the array logic's configuration register.
 
 | figure | slow | tt | fast | unit |
 |---|---|---|---|---|
 | threshold at code 16, vth = 1.2 V | 2.19 | 2.06 | 1.92 | fC |
-| trim range below and above code 16 | 2.09, 1.88 | 1.57, 1.47 | 1.19, 1.13 | fC |
-| largest step between neighbouring codes | 0.145 | 0.105 | 0.085 | fC |
+| trim range below code 16, codes 0 to 16 at vth = vdd | 2.09 | 1.57 | 1.19 | fC |
+| trim range above code 16, codes 16 to 31 at vth = 1.2 V | 1.88 | 1.47 | 1.13 | fC |
+| largest step between neighbouring codes, codes 0 to 16 at vth = vdd and 16 to 31 at vth = 1.2 V | 0.145 | 0.105 | 0.085 | fC |
 | codes whose threshold is not above the code below | 0 | 0 | 0 | |
 | hold length | 6.71 | 6.73 | 6.57 | us |
 | held level 5 us after 60 fC, against its level before | -0.56 | -0.55 | -0.57 | mV |
