@@ -570,7 +570,7 @@ def phase_margin(frequency, loop_gain):
     return float(180 + phase[i - 1] + weight * (phase[i] - phase[i - 1]))
 
 
-LOOPS = {"tcsa": "pm_csa_deg", "tpz": "pm_pz_deg", "tint1": "pm_int1_deg",
+LOOPS = {"tcsa": "pm_csa_deg", "tdrv": "pm_driver_deg", "tpz": "pm_pz_deg", "tint1": "pm_int1_deg",
          "tint2": "pm_int2_deg", "tbuf": "pm_buffer_deg"}
 
 

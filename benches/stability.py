@@ -55,6 +55,7 @@ class Loop:
 # The buffer closes its loop inside its own cell, so every gate on its out net moves.
 LOOPS = [
     Loop("csa", "tcsa", "csa", "xch.xslice.xcsa", "in", "in", "xcore", 0),
+    Loop("driver", "tdrv", "csa", "xch.xslice.xcsa", "outc", "xch.xslice.xcsa.outc", "xd2", 1),
     Loop("pz", "tpz", "pz_stage", "xch.xslice.xpz", "pz", "xch.xslice.pz", "xamp", 1),
     Loop("int1", "tint1", "shaper", "xch.xslice.xshaper", "n3", "xch.xslice.xshaper.n3", "xamp1", 1),
     Loop("int2", "tint2", "shaper", "xch.xslice.xshaper", "n4", "xch.xslice.xshaper.n4", "xamp2", 1),

@@ -93,7 +93,7 @@ Xloadr n5r vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=1.42 l=1 ad=0.5 as=0.5 pd=4.3 
 Xlcasr vref vbpcf n5r vdd sky130_fd_pr__pfet_01v8 w=2.84 l=1 ad=0.55 as=0.55 pd=4.5 ps=4.5  ; replica of the load cascode
 
 * LOADS
-Xcl out vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38  ; 3 pF, CSA loop compensation
+Xcl out vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28  ; 1.6 pF, CSA loop compensation, 79 deg on a bare input
 Xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  ; 5 pF, replica loop and noise
 
 * FEEDBACK SCALE CURRENT
@@ -111,15 +111,31 @@ Xcgf vgf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  ; 2 pF
 Xcf out in sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; Cf1 = 1 pF
 Xmf in vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1  ; Mf1, well on its source so that it conducts at slow
 
+* COPY DRIVER
+* The copies take five times the feedback charge, and on the CSA output their 5 pF made the
+* CSA's rise, and with it the ballistic deficit, follow the input capacitance. A unity-gain
+* follower drives them instead. Its own pole, MOS capacitance over a weak-inversion gm (about
+* 130 ns), stands in for the delay that the slow CSA gave, with the same corner behaviour.
+Xdb ndb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  ; 10 uA from the load bias
+Xdd ndb ndb vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=18.3 ps=18.3  ; wide diode for a low tail Vdsat
+Xdt ndt ndb vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 nf=2 ad=3.8 as=3.8 pd=29 ps=29  ; 16 uA, 0.1 V Vdsat under the pair at slow
+Xd1 ndm out ndt vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=10 ad=29 as=29 pd=206 ps=206  ; weak inversion, 400 um2 against flicker
+Xd2 outc outc ndt vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=10 ad=29 as=29 pd=206 ps=206  ; matches Xd1, gate on the output
+Xdm1 ndm ndm vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=9.28 pd=73 ps=73  ; wide for a low Vsg, so Xd1 stays saturated at fast
+Xdm2 outc ndm vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=9.28 pd=73 ps=73  ; matches Xdm1
+Xdc vss outc vss vss sky130_fd_pr__pfet_01v8 w=260 l=10 nf=26  ; 22 pF in accumulation, well on vss, flat over the corners where a MIM moves
+
 * N-FOLD COPIES
-Xcn1 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; copy of Cf1
-Xcn2 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xcn3 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xcn4 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xcn5 out pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-Xmn1 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1  ; copy of Mf1
-Xmn2 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
-Xmn3 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
-Xmn4 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
-Xmn5 pz vgf out out sky130_fd_pr__pfet_01v8 w=4 l=1
+* Mf1's copies sit on outc with the capacitors. The follower's offset puts outc 1 mV to 3 mV
+* below out, which took the rate droop at slow from 2.1 % with the copies on out to 1.1 %.
+Xcn1 outc pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21  ; copy of Cf1
+Xcn2 outc pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcn3 outc pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcn4 outc pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcn5 outc pz sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xmn1 pz vgf outc outc sky130_fd_pr__pfet_01v8 w=4 l=1  ; copy of Mf1
+Xmn2 pz vgf outc outc sky130_fd_pr__pfet_01v8 w=4 l=1
+Xmn3 pz vgf outc outc sky130_fd_pr__pfet_01v8 w=4 l=1
+Xmn4 pz vgf outc outc sky130_fd_pr__pfet_01v8 w=4 l=1
+Xmn5 pz vgf outc outc sky130_fd_pr__pfet_01v8 w=4 l=1
 .ends csa

@@ -745,9 +745,10 @@ def expected_margin(gain, corners):
 
 def test_single_and_two_pole_margins(tmp_path):
     directory, _ = loop_file(tmp_path, {"tcsa": (1e4, 1e3), "tpz": (1e4, 1e3, 2e7),
-                                        "tbuf": (1e5, 1e2, 1e7)})
+                                        "tbuf": (1e5, 1e2, 1e7), "tdrv": (1e3, 1e4, 1e8)})
     figures = figures_of(run_script(directory, "stability"))
-    assert set(figures) == {"pm_csa_deg", "pm_pz_deg", "pm_buffer_deg"}
+    assert set(figures) == {"pm_csa_deg", "pm_pz_deg", "pm_buffer_deg", "pm_driver_deg"}
+    assert figures["pm_driver_deg"] == pytest.approx(expected_margin(1e3, [1e4, 1e8]), abs=0.3)
     assert figures["pm_csa_deg"] == pytest.approx(expected_margin(1e4, [1e3]), abs=0.2)
     assert figures["pm_pz_deg"] == pytest.approx(expected_margin(1e4, [1e3, 2e7]), abs=0.3)
     assert figures["pm_buffer_deg"] == pytest.approx(expected_margin(1e5, [1e2, 1e7]), abs=0.3)
