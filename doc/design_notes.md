@@ -524,6 +524,44 @@ The test-mode row is judged at tt, where it reads 0.30 % (0.058 % before the noi
 
 Over eight mismatch samples at slow the gain of commit f4bfaf4 spread from 8.37 mV/fC to 9.12 mV/fC. By hand, with equal time constants, the gain moves as -dRin3 - dRin4 + (2/3)(dR3 + dR4 + dR2), and the kit's mismatch of 4.64 %/sqrt(w l) on 0.69 um strips gives 1.44 % of gain sigma. Runs of sample 1 with parts of the mismatch removed confirmed it: without resistor mismatch the gain read 8.710 mV/fC against 8.368 mV/fC, without the four shaper resistors' alone 8.686 mV/fC, and without the MIM mismatch 8.369 mV/fC, so the copies' and C2's ratios do not matter. In sample 8 the opamp offsets also lifted the buffer input until the old buffer tail left saturation. The shaping resistors and R2 are now 2.85 um strips at the same values, and the gain over eight samples at slow spread from 9.04 mV/fC to 9.21 mV/fC on those blocks (`signoff sim pulse --corner slow --samples 8`). The return over mismatch comes from the mismatch between Mf1 and its five copies. With those six devices matched, sample 1 read 0.037 % in place of 0.736 %.
 
+## Test mode on a bare input
+
+A wafer tester drives the injection capacitor with nothing on `in`, so its reading must predict the gain that the channel gives with the 50 pF detector. On commit e729d06 the testmode bench read the bare-input test-mode gain +7.27 % above the detector-path gain with 50 pF and 10 pA at tt (bare_vs_det_pct). The locked test_gain row compared each channel with a charge on its own input, so it read 0.30 % and no row held the bare case. The project row test_gain_bare now holds it within 3 % at tt.
+
+### Cause
+
+The five copies of Cf1 and Mf1 (5 pF to the PZ stage's virtual ground) and the 3 pF compensation capacitor loaded the CSA output, so the CSA's rise went as Ct C_L / (gm Cf1). A scratch deck with a bare channel and a 50 pF channel side by side (not committed) read a 10 % to 90 % rise of v1 of 366 ns with 50 pF and 146 ns bare for 10 fC at tt, and output amplitudes 6.7 % apart. About 0.7 % of that is the charge left on the larger input capacitance. The rest is ballistic deficit, which grows as the square of the rise. With the copies on the CSA output the rise cannot fall below (N + 1) Ct / gm, about 97 ns with 50 pF.
+
+### Trials
+
+Each was run with the scratch deck at tt and the noise bench at fast, on copies of the netlists (not committed).
+
+| trial | v1 rise, 50 pF | bare against 50 pF | ENC at fast |
+|---|---|---|---|
+| commit e729d06 | 366 ns | 6.7 % | 1180 e at 0.815 us |
+| compensation capacitor cut to 0.05 pF, copies on the CSA output | 284 ns | 4.4 % | |
+| copies on an ideal unity-gain source (analysis only) | 46 ns | 1.3 % | 1257 e |
+| as above with an ideal 140 pF and 1 kohm low-pass in front of the copies | 46 ns | 1.3 % | 1195 e at the same peaking time |
+| as above with the low-pass after the PZ stage instead | 46 ns | 1.3 % | about 1185 e at the same peaking time |
+
+The slow CSA rise had been a shaping pole that filtered the input's series noise, so a fast CSA alone raised the ENC at fast past the 1200 e of enc_corners. A pole of about 130 ns that does not contain Ct takes its place. To keep the peaking time's corner spread it is a MOS capacitance over a weak-inversion gm, which moves with the corners as the CSA rise did, and not an R C.
+
+### The copy driver
+
+A five-transistor follower with an NMOS pair of 200/2 um, a 16 uA tail from the load bias and 22 pF of PMOS accumulation capacitance on its output drives the copies (net outc). Failures on the way:
+
+- With a 8/4 um PMOS mirror its diode took 1.37 V, the pair's drain sat 20 mV above its source, and the channel gain fell to a third (operating point at tt).
+- With 16/2 um the pair's drain kept only 0.12 V at fast, and outc lagged v1 by 5 % of a 60 fC step, so the 60 fC pulse came out 6.5 % low and the return read 0.54 %. The 64/1 um mirror keeps 0.31 V, and outc follows v1 within 0.25 mV of a 60 mV step at fast.
+- With only the capacitors on outc and Mf1's copies left on the CSA output, the rate droop at slow read 2.07 % to 2.09 % against the 2 % row (2.23 %, 2.07 % and 1.93 % with Xcl at 3 pF, 1.6 pF and 0.46 pF). With the copies' sources and wells on outc it read 1.09 % at slow and 1.64 % at fast, and the return 0.002 % to 0.03 %. outc sits 1 mV to 3 mV below v1 (operating points), and the copies' share of the discharge follows their drain voltage, as it follows the vref offset (Cascode branch under 50 uA at slow, above).
+- The follower adds about 1.5 % of the output noise power at fast (noise breakdown, group csa_rest), and the PZ opamp's share rose with the stiffer drive of the copies, so the ENC at fast read 1192 e to 1205 e with C2 at 1 pF. C2 went to 0.65 pF, which lifts the PZ stage's gain to 7.7 mV/fC and so counts the later stages' noise less: 1205 e at 1 pF and 1183 e at 0.8 pF with a 32 uA tail, and 1185 e at 0.65 pF with 16 uA (fast, each at its own peaking time). v2 then swings 0.46 V for 60 fC and stays above 0.39 V at slow, and the INL at slow reads 0.14 %.
+- A tail of 24 uA or 32 uA with the capacitance scaled to keep the pole gave the same ENC within 2 e at the same peaking time, and a pole of 1.5 or 2 times as long narrowed the spread further but raised the ENC after re-centring, so neither was kept.
+
+The gm-based pole narrowed the peaking time's spread: slow over fast fell from 1.449 to 1.385 (pulse bench), and with the poly coefficient from 1.636 to 1.545 (poly_tc bench). The shaping time constants were then shortened by 5.4 % (C3, C4 and R2 C2), which puts the poly rows at 1.229 us at slow and 0.796 us at fast.
+
+The row reads +1.98 % at tt (`signoff sim signoff/channel.toml testmode --corner tt` on commit fe1fd1c). In the clean-clone CI run of commit fe1fd1c every row but the pending spread row was met. The thinnest margin that the change leaves is enc_corners at fast (1194 e against 1200 e). The lock after a 1 ms ramp rose from 85.1 us to 105.3 us at tt and from 62.6 us to 85.0 us at slow (row 150 us), and the cause was not looked into. The levers left on the ENC are the CSA's load and folding-source currents, which the copy driver does not change.
+
+At the crossings (`signoff sim benches/crossings.toml pulse stability` on commit fe1fd1c, the other benches of `make crossings` not run) every judged row was met. The peaking time read 0.960 us, 1.039 us, 0.800 us and 1.232 us at ss with 1.9 V, ff with 1.7 V, ss with low passives and ff with high passives, and over eight samples 0.776 us to 1.257 us. One sample at ff with high passives lies past the 1.25 us of the peaking row, which holds the nominal run there, where the noise step's channel read 1.186 us to 1.237 us. The follower's loop kept at least 88.6 deg, and the CSA's at least 78.1 deg on a bare input.
+
 ## Crossings
 
 `make crossings` runs the bias-law, pulse, start-up, margins, stability and disc benches through `signoff sim benches/crossings.toml`, a configuration that includes signoff/channel.toml and adds the four crossings of the corner ranges as corners of their own, and signoff judges every row there, mismatch samples included. Each crossing has operating-point guesses of its own, picked by a guess parameter that only the crossings set (the locked corners are still picked by supply). With the supply-picked guesses, ss at 0 C and 1.9 V stopped on sqrt errors in the nominal pulse run and five of eight samples. The target then runs the poly_tc bench at slow and fast, whose cells have their res_xhigh_po lengths, the extracted core's included, scaled by 1 - 0.0025 (T - 27 C), because ngspice drops the kit's temperature coefficient and a corner cannot override the sheet resistance. Its rows poly_peaking_time and poly_enc also run in CI.
@@ -587,6 +625,8 @@ No fix is committed. The circuit is not the cause, and no sample fails on this c
 Later, with the held and trimmed discriminator, KLU stopped the array again and was taken out of the array decks (commit 32a2c64), and a far iterate at a comparator edge stopped one sample with Sparse too, after which the discriminator's resistors became res_high_po (Held baseline, threshold trim and configuration register: Mismatch sample 3 stopped on a far Newton iterate).
 
 ## CI time
+
+With the copy driver, the clean-clone `.ci/run` of commit fe1fd1c took 14 min 20 s on this machine's 8 cores with an empty HOME (607 % of a core on average), 701 s of it for the channel's 57 rows and 90 s for its seven faults, while a two-job crossings run shared the machine for about half of it. The array transients took 568 s, 544 s and 551 s of analysis at tt, slow and fast. They took 877 s to 913 s in the run of commit 6a5c171 on the same host with no other work, and the copy driver adds eight small followers to the array, so the cause of the shorter time was not looked into.
 
 With the held, trimmed discriminator, the register and the array at reltol 1e-3, the clean-clone `.ci/run` of commit 86af8de took 39 min 31 s on this machine's 8 cores with an empty HOME, while the array over mismatch and trim runs shared them: 2,031 s for the channel's 55 rows and 199 s for its seven faults, after the tests; the core's configuration did not run, since the channel's run failed one row (trim_untrimmed_spread, below). The run of commit 32a2c64 had taken 71 min 37 s, 1,215 s of it in the faults check, where the hold fault ran the disc bench's 150 us transients; that fault is now judged by the hold bench (disc_hold_shift_alone). Summed over each bench's runs (first to last file of each run folder, so with the waits for cores of a loaded machine), the spec check took 15,490 s: array 4,221 s (three transients of 1,353 s to 1,428 s), trim 2,078 s (31 runs, about 67 s each: one channel pulse run and 33 short transients of the discriminator alone), function 1,536 s, linearity 1,430 s, disc 1,396 s, steady 1,163 s, pulse 884 s, trim_sweep 675 s, rate 463 s, flow 418 s and hold 286 s. The array and the trim search alone are 40 % of it. The run of commit 4b30cf2, which changed the pending list and the trim scripts' shared constants, gave the same values in 30 min 15 s, 1,553 s for the rows (array transients of 1,024 s, 1,068 s and 1,026 s at tt, slow and fast) and 151 s for the faults, with SIGNOFF OPEN for the channel and SIGNOFF PASS for the core, while a 30-sample trim run shared the machine for its first 20 minutes. The run of commit 6a5c171, with no other work on the machine, gave the same values in 26 min 58 s: 1,339 s for the rows (array transients of 896 s, 913 s and 877 s) and 163 s for the faults. So the run is under the issue's 30 minutes on an idle machine and over them with other work beside it. What would bring it well under them is a shorter array transient (Array transient too slow with the new discriminator, above) and fewer or shorter trial transients in the trim search.
 
