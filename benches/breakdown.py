@@ -22,6 +22,7 @@ GROUPS = [
     (r"xslice\.xcsa\.x(rf|cf)[npqc]$", "bias_filters"),
     (r"xslice\.xcsa\.x(nref|np\d|pfd|pfm|nfd|rnfd|pb\d|pc0|cb\d)$", "csa_mirrors"),
     (r"xslice\.xcsa\.xm[fn]\w*$", "feedback"),
+    (r"xslice\.xcsa\.xdrv\.", "copy_driver"),
     (r"xslice\.xcsa\.", "csa_rest"),
     (r"xslice\.xpz\.xamp\.xin[12]$", "pz_pair"),
     (r"xslice\.xpz\.xamp\.xld[12]$", "pz_load"),

@@ -13,7 +13,7 @@ WORK = ROOT / "build" / "nodeset"
 LOCKED = ROOT / "signoff" / "channel.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 
-LEAVES = ["bias", "bias_tap", "csa_core", "opamp", "buffer", "test_inject", "disc"]
+LEAVES = ["bias", "bias_tap", "csa_core", "copy_driver", "opamp", "buffer", "test_inject", "disc"]
 PARENTS = ["csa", "pz_stage", "shaper", "slice", "channel"]
 
 # The locked corners set no guess parameter, so their supplies pick them.

@@ -55,7 +55,7 @@ class Loop:
 # The buffer closes its loop inside its own cell, so every gate on its out net moves.
 LOOPS = [
     Loop("csa", "tcsa", "csa", "xch.xslice.xcsa", "in", "in", "xcore", 0),
-    Loop("driver", "tdrv", "csa", "xch.xslice.xcsa", "outc", "xch.xslice.xcsa.outc", "xd2", 1),
+    Loop("driver", "tdrv", "copy_driver", "xch.xslice.xcsa.xdrv", "out", "xch.xslice.xcsa.outc", "xd2", 1),
     Loop("pz", "tpz", "pz_stage", "xch.xslice.xpz", "pz", "xch.xslice.pz", "xamp", 1),
     Loop("int1", "tint1", "shaper", "xch.xslice.xshaper", "n3", "xch.xslice.xshaper.n3", "xamp1", 1),
     Loop("int2", "tint2", "shaper", "xch.xslice.xshaper", "n4", "xch.xslice.xshaper.n4", "xamp2", 1),
@@ -78,6 +78,14 @@ def subckt_span(lines, name):
         elif start is not None and fields[0].lower() == ".ends":
             return start, number
     raise BreakError(f"no subcircuit {name}")
+
+
+def defines(text, name):
+    try:
+        subckt_span(kit.logical_lines(text), name)
+    except BreakError:
+        return False
+    return True
 
 
 def insert_break(text, loop):
@@ -169,8 +177,9 @@ def main():
         for path in PARENTS:
             with open(os.path.join(SPICE, path)) as handle:
                 parents += handle.read()
+        # Leaf blocks come in signoff's cell netlist, the levels above from spice/.
         for loop in LOOPS:
-            if loop.subckt == "buffer":
+            if defines(cells, loop.subckt):
                 cells = insert_break(cells, loop)
             else:
                 parents = insert_break(parents, loop)

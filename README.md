@@ -141,7 +141,7 @@ Both `make` and `make test` install what they need from Debian's packages (pytho
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit per file: bias, bias_tap, csa_core, csa, pz_stage, shaper, opamp, buffer, test_inject, slice, channel, disc, array8 |
+| spice/ | one subcircuit per file: bias, bias_tap, csa_core, copy_driver, csa, pz_stage, shaper, opamp, buffer, test_inject, slice, channel, disc, array8 |
 | rtl/ | the array logic (pile-up logic and configuration register) and its wrapper for d_cosim |
 | model/ | the ENC model and its trade plot |
 | flow/ | the OpenROAD flow configuration, its constraints and the corner report |

@@ -93,7 +93,7 @@ The noise_breakdown bench splits the output noise power by source (`signoff sim 
 | folding source | 4.8 % | 6.6 % | 8.8 % |
 | PZ-stage opamp pair | 6.6 % | 5.2 % | 4.5 % |
 | R2 | 3.6 % | 2.6 % | 1.9 % |
-| copy driver and the CSA cell's other devices | 2.3 % | 1.8 % | 1.5 % |
+| copy driver | 2.3 % | 1.8 % | 1.5 % |
 | cascode | 2.2 % | 1.9 % | 1.6 % |
 | PZ-stage opamp load | 2.1 % | 1.7 % | 1.5 % |
 | integrator 1 opamp pair | 1.4 % | 1.0 % | 0.8 % |

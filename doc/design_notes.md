@@ -548,12 +548,13 @@ The slow CSA rise had been a shaping pole that filtered the input's series noise
 
 ### The copy driver
 
-A five-transistor follower with an NMOS pair of 200/2 um, a 16 uA tail from the load bias and 22 pF of PMOS accumulation capacitance on its output drives the copies (net outc). Failures on the way:
+A five-transistor follower (spice/copy_driver.spice) with an NMOS pair of 200/2 um, a 16 uA tail from the load bias and 22 pF of PMOS accumulation capacitance on its output drives the copies (net outc of the CSA). Failures on the way:
 
 - With a 8/4 um PMOS mirror its diode took 1.37 V, the pair's drain sat 20 mV above its source, and the channel gain fell to a third (operating point at tt).
 - With 16/2 um the pair's drain kept only 0.12 V at fast, and outc lagged v1 by 5 % of a 60 fC step, so the 60 fC pulse came out 6.5 % low and the return read 0.54 %. The 64/1 um mirror keeps 0.31 V, and outc follows v1 within 0.25 mV of a 60 mV step at fast.
 - With only the capacitors on outc and Mf1's copies left on the CSA output, the rate droop at slow read 2.07 % to 2.09 % against the 2 % row (2.23 %, 2.07 % and 1.93 % with Xcl at 3 pF, 1.6 pF and 0.46 pF). With the copies' sources and wells on outc it read 1.09 % at slow and 1.64 % at fast, and the return 0.002 % to 0.03 %. outc sits 1 mV to 3 mV below v1 (operating points), and the copies' share of the discharge follows their drain voltage, as it follows the vref offset (Cascode branch under 50 uA at slow, above).
-- The follower adds about 1.5 % of the output noise power at fast (noise breakdown, group csa_rest), and the PZ opamp's share rose with the stiffer drive of the copies, so the ENC at fast read 1192 e to 1205 e with C2 at 1 pF. C2 went to 0.65 pF, which lifts the PZ stage's gain to 7.7 mV/fC and so counts the later stages' noise less: 1205 e at 1 pF and 1183 e at 0.8 pF with a 32 uA tail, and 1185 e at 0.65 pF with 16 uA (fast, each at its own peaking time). v2 then swings 0.46 V for 60 fC and stays above 0.39 V at slow, and the INL at slow reads 0.14 %.
+- The follower adds about 1.5 % of the output noise power at fast (noise breakdown, group copy_driver since the follower got its own cell), and the PZ opamp's share rose with the stiffer drive of the copies, so the ENC at fast read 1192 e to 1205 e with C2 at 1 pF. C2 went to 0.65 pF, which lifts the PZ stage's gain to 7.7 mV/fC and so counts the later stages' noise less: 1205 e at 1 pF and 1183 e at 0.8 pF with a 32 uA tail, and 1185 e at 0.65 pF with 16 uA (fast, each at its own peaking time). v2 then swings 0.46 V for 60 fC and stays above 0.39 V at slow, and the INL at slow reads 0.14 %.
+- The first pulse, linearity and noise runs of the follower at tt and slow stopped in their operating point on sqrt errors in res_xhigh_po bodies, because the guesses held no value for the follower's nets. `make nodeset` wrote them, after which every run converged.
 - A tail of 24 uA or 32 uA with the capacitance scaled to keep the pole gave the same ENC within 2 e at the same peaking time, and a pole of 1.5 or 2 times as long narrowed the spread further but raised the ENC after re-centring, so neither was kept.
 
 The gm-based pole narrowed the peaking time's spread: slow over fast fell from 1.449 to 1.385 (pulse bench), and with the poly coefficient from 1.636 to 1.545 (poly_tc bench). The shaping time constants were then shortened by 5.4 % (C3, C4 and R2 C2), which puts the poly rows at 1.229 us at slow and 0.796 us at fast.
